@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below was worked through a concrete
+case, and the plan was fixed before the circuits were drawn up. A second
+reading of the plan later added S1 and S2. The last column says what covers
+each finding today, and "not yet run" where that part comes later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - PD high with HOLD high at ff, 85 C, 1.32 V: a HOLD switch ties a gate
+       return to VDDA while VGB sits at VSS, so the return resistor draws tens
+       to hundreds of uA against 2 uA.
+     - blocks powerdown_current
+     - The HOLD switches act only while HOLD and bias_en are both high, and
+       sit alike on both returns.
+     - powerdown bench, HOLD low and high, the larger printed; its picking
+       code is tested with unequal values in both orders
+   * - R2
+     - VCM from a pMOS replica falls to 0.1 to 0.18 V at ss, -40 C, 1.08 V and
+       leaves the nMOS second stage at its Vdsat.
+     - blocks gain and wake at ss
+     - VCM referred to VSS near 0.28 V; pMOS input pair in weak inversion with
+       its well on its source; swing of 0.1 V a side; every OTA device 30 mV
+       out of triode.
+     - loop bench prints vcm_v and triode_margin_mv at every corner
+   * - R3
+     - A noise gain of 10 to 17 closes a 300 MHz GBW loop at 15 to 35 MHz, so
+       the 10 MHz IF loses up to 3.4 dB and a model with an ideal Rf misses the
+       transistors by more than the 1 dB row.
+     - blocks model_agreement
+     - TIA budget as closed-loop bandwidth of at least 40 MHz at ss; the model
+       takes the TIA's complex transimpedance at 10 MHz from an AC bench.
+     - loop bench (bandwidth); model tests not yet run
+   * - R4
+     - Without mismatch the differential LO at the IF nodes is zero at every
+       code, so a sweep of differential isolation picks an arbitrary code.
+     - blocks the trim choice
+     - iso_db is taken single-ended; the differential figure is printed beside
+       it.
+     - isolation bench prints iso_db and iso_dm_db; trim sweep not yet run
+   * - R5
+     - cap_cmim moves by 10 % at wcs and bcs while the inductors stay, moving
+       the balun centre to about 5.53 and 6.11 GHz.
+     - costs LO drive
+     - S11 band 5.45 to 6.15 GHz; at least 0.5 V a gate at tt and 0.42 V at ss
+       and ff.
+     - balun bench at tt, ss and ff
+   * - R6
+     - Ron of 30 ohm needs 27 to 40 um a switch, about 140 to 210 fF a side,
+       against an 80 fF budget.
+     - costs margin
+     - Ron at most 35 ohm at tt; LO load at most 200 fF a side; the balun is
+       designed against the quad's own load.
+     - quad bench prints Ron and the gate load; balun bench uses the quad
+   * - R7
+     - LOM had no DC path but the varactors, so the bank was not monotonic
+       and settled over milliseconds.
+     - blocks the trim
+     - LOM DC biased through at least 50 kohm of rppd.
+     - balun bench prints V(LOM); the trim sweep and code-step transient are
+       not yet run
+   * - R8
+     - "Within 1 % of final" judged against the last sample of a short record
+       passes a late or stuck output.
+     - false pass of wake
+     - PD high for 1 us first; run to READY plus 2 us; final is the mean of
+       the last 0.5 us; a final under 50 mV or an IF pin within 0.1 V of a
+       rail is refused; two clock phases, the worse kept.
+     - measurement tests: an exponential in both polarities, a record cut
+       short, a flat output, a clipped pin, a dead READY
+   * - R9
+     - A sticky READY can come up high with the bias off after VDDD ramps, or
+       survive a PD glitch.
+     - costs robustness
+     - READY decoded from the state register with bias_en and if_rst_n; PD
+       high while VDDD ramps; HOLD changed only while READY is low.
+     - Icarus self-checking bench and reset test
+   * - R10
+     - With VDDA at 1.32 V and VDDD at 1.08 V in power-down, a VDDD-high
+       enable into a VDDA inverter leaks through its pMOS.
+     - costs powerdown margin
+     - Every sequencer output into VDDA circuits is low in power-down.
+     - powerdown at ff with VDDD at 1.08 V, not yet run
+   * - R11
+     - The worst of 30 mismatch draws lands 7 to 11 dB below the median.
+     - costs margin
+     - Isolation and IIP2 budgeted as the worst of 10 seeds at tt.
+     - 300-seed run of isolation and model_iip2, not yet run
+   * - R12
+     - The crossing of fast and hot at low supply was never run.
+     - procedural
+     - Crossings follow the specification.
+     - each block's shortest bench at the crossings, not yet run
+   * - R13
+     - The sequencer under d_cosim draws no simulated current, so the macro
+       bench omits the registers from the supply figure.
+     - cosmetic
+     - Supply current from its own bench with the sequencer's kit-cell
+       netlist at transistor level.
+     - supply bench at tt
+   * - S1
+     - wake_us is the later of READY and settling, so READY at 875 ns with the
+       IF still 3 % off and settled at 980 ns passes the 1 us row while a
+       user sampling on READY sees a 3 % error.
+     - false pass of wake
+     - The wake bench prints ready_margin_ns, READY time less the last exit
+       from the 1 % band, the smaller of the two clock phases, and a row of
+       the project's own configuration holds it at 0 or more.
+     - row wake_valid_at_ready; measurement test with the output settling
+       after READY
+   * - S2
+     - The trim rule chose the code at the minimum of iso_db, which is the
+       code of largest LO leakage, since a larger iso_db is better.
+     - wrong trim code
+     - The trim code is chosen at the maximum of iso_db.
+     - trim sweep, not built yet (listed as open)

@@ -1,0 +1,264 @@
+"""Figures of the MACDOR benches taken from ngspice records."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PERIOD_TOLERANCE = 1e-6  # a window must hold whole periods to this share of a period
+RF_FLOOR = 10e-6  # an RF tone smaller than this at the pins means the source is not connected
+
+
+class MeasureError(Exception):
+    """The record can't give the figure: missing, garbled, cut short, or a refused result."""
+
+
+# RECORDS
+
+def read_record(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no record {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path} names a column twice")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path} line {number} has {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numbers: {' '.join(words)[:60]}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    record = dict(zip(names, data.T))
+    time = record.get(names[0])
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return record
+
+
+def column(record, name):
+    key = name.lower()
+    if key not in record:
+        raise MeasureError(f"the record has no column {name} (it has {', '.join(record)})")
+    return record[key]
+
+
+def logged_value(text, name):
+    """The last 'name = number' line of a simulator log."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not found:
+        raise MeasureError(f"the log has no line '{name} = number'")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+# TONES
+
+def tone(time, values, frequency, start, stop):
+    """Complex peak amplitude of one frequency over [start, stop], which must hold whole periods of it."""
+    periods = (stop - start) * frequency
+    if stop <= start or round(periods) < 1 or abs(periods - round(periods)) > PERIOD_TOLERANCE * max(1, periods):
+        raise MeasureError(f"{start:.4g} s to {stop:.4g} s is {periods:.6f} periods of {frequency:.6g} Hz, not a whole number")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"the record covers {time[0]:.4g} s to {time[-1]:.4g} s, not the window {start:.4g} s to {stop:.4g} s")
+    # The record is taken as piecewise linear and integrated exactly, so no resampling error enters.
+    inner = (time > start) & (time < stop)
+    edges = np.concatenate(([start], time[inner], [stop]))
+    wave = np.interp(edges, time, values)
+    omega = 2 * np.pi * frequency
+    turn = np.exp(-1j * omega * edges)
+    step, slope = np.diff(edges), np.diff(wave) / np.diff(edges)
+    jw = -1j * omega
+    pieces = wave[:-1] * (turn[1:] - turn[:-1]) / jw + slope * (step * turn[1:] / jw - (turn[1:] - turn[:-1]) / jw**2)
+    return 2 * np.sum(pieces) / (stop - start)
+
+
+def decibels(ratio):
+    if not ratio > 0 or not math.isfinite(ratio):
+        raise MeasureError(f"a ratio of {ratio:g} has no decibel value")
+    return 20 * math.log10(ratio)
+
+
+# EDGES AND SETTLING
+
+def first_rise(time, logic, threshold, after=-math.inf):
+    """Time at which the logic signal first crosses the threshold upwards after a given time, interpolated."""
+    above = logic >= threshold
+    for index in np.nonzero(above[1:] & ~above[:-1])[0] + 1:
+        if time[index] > after:
+            low, high = logic[index - 1], logic[index]
+            return time[index - 1] + (threshold - low) / (high - low) * (time[index] - time[index - 1])
+    raise MeasureError(f"the signal never rises through {threshold:g} V after {after:.4g} s")
+
+
+def last_exit(time, values, final, share, after):
+    """Time after which the values stay within share of the final value; the output must enter the band after 'after'."""
+    band = share * abs(final)
+    outside = np.abs(values - final) > band
+    inside_from = np.nonzero(time >= after)[0]
+    if not len(inside_from) or not outside[inside_from[0]]:
+        raise MeasureError("the output is already within the band when the macro wakes, so it never settled (a stuck output)")
+    last = inside_from[0] + np.nonzero(outside[inside_from[0]:])[0][-1]
+    if last == len(time) - 1:
+        raise MeasureError("the output is outside the band at the end of the record")
+    before, after_value = values[last] - final, values[last + 1] - final
+    edge = band if before > 0 else -band
+    return time[last] + (edge - before) / (after_value - before) * (time[last + 1] - time[last])
+
+
+def wake(record, vdd, vddd, pd_fall, phase=""):
+    """Wake-up of one clock phase, in seconds from PD falling: ready, settle, wake (the later), final (V)."""
+    time = column(record, "time")
+    suffix = f"_{phase}" if phase else ""
+    positive, negative = column(record, f"ifp{suffix}"), column(record, f"ifn{suffix}")
+    ready = column(record, f"ready{suffix}")
+    differential = positive - negative
+    ready_at = first_rise(time, ready, vddd / 2, after=pd_fall)
+    if time[-1] < ready_at + 2e-6 * (1 - 1e-9):
+        raise MeasureError(f"the record ends {(time[-1] - ready_at) * 1e6:.3f} us after READY, short of 2 us")
+    tail = time >= time[-1] - 0.5e-6
+    final = float(np.mean(differential[tail]))
+    if abs(final) < 50e-3:
+        raise MeasureError(f"the final output is {final * 1e3:.2f} mV, under 50 mV (a gain under 5, or a dead output)")
+    for name, pin in (("IFP", positive), ("IFN", negative)):
+        if np.min(pin[tail]) < 0.1 or np.max(pin[tail]) > vdd - 0.1:
+            raise MeasureError(f"{name} is within 0.1 V of a rail at the end (from {np.min(pin[tail]):.3f} to {np.max(pin[tail]):.3f} V): clipped")
+    settle_at = last_exit(time, differential, final, 0.01, pd_fall)
+    return {"ready": ready_at - pd_fall, "settle": settle_at - pd_fall, "wake": max(ready_at, settle_at) - pd_fall, "final": final}
+
+
+def worst_wake(phases):
+    """The phase with the later wake; the ready margin (READY less settling) is the smallest of all phases."""
+    if not phases:
+        raise MeasureError("no phase was measured")
+    worst = max(phases, key=lambda one: one["wake"])
+    margin = min(one["ready"] - one["settle"] for one in phases)
+    return worst, margin
+
+
+def larger(first, second):
+    return first if first >= second else second
+
+
+# COMMANDS
+
+def _record(folder, name):
+    return read_record(Path(folder) / name)
+
+
+def command_wake(args):
+    record = _record(args.dir, args.record)
+    phases = [wake(record, args.vdd, args.vddd, args.pd_fall, phase) for phase in args.phases]
+    worst, margin = worst_wake(phases)
+    print(f"wake_us = {worst['wake'] * 1e6:.6g}")
+    print(f"ready_us = {worst['ready'] * 1e6:.6g}")
+    print(f"settle_us = {worst['settle'] * 1e6:.6g}")
+    print(f"final_mv = {worst['final'] * 1e3:.6g}")
+    print(f"ready_margin_ns = {margin * 1e9:.6g}")
+
+
+def command_gain(args):
+    record = _record(args.dir, args.record)
+    time = column(record, "time")
+    ready_at = first_rise(time, column(record, "ready"), args.vddd / 2)
+    start = ready_at + args.delay
+    stop = start + 1 / args.if_frequency
+    rf = tone(time, column(record, "rfp") - column(record, "rfn"), args.rf_frequency, start, stop)
+    intermediate = tone(time, column(record, "ifp") - column(record, "ifn"), args.if_frequency, start, stop)
+    if abs(rf) < RF_FLOOR:
+        raise MeasureError(f"no RF at the RF pins: {abs(rf) * 1e6:.3g} uV at {args.rf_frequency:.6g} Hz")
+    print(f"gain_db = {decibels(abs(intermediate) / abs(rf)):.6g}")
+    print(f"ready_us = {(ready_at - args.pd_fall) * 1e6:.6g}")
+    print(f"vrf_mv = {abs(rf) * 1e3:.6g}")
+    print(f"vif_mv = {abs(intermediate) * 1e3:.6g}")
+
+
+def command_isolation(args):
+    record = _record(args.dir, args.record)
+    time = column(record, "time")
+    stop = time[-1]
+    start = stop - args.periods / args.frequency
+    gates = [tone(time, column(record, name), args.frequency, start, stop) for name in ("lop", "lon")]
+    nodes = [tone(time, column(record, name), args.frequency, start, stop) for name in ("ifqp", "ifqn")]
+    print(f"iso_db = {decibels(min(map(abs, gates)) / max(map(abs, nodes))):.6g}")
+    # Without mismatch the differential leak is zero by symmetry, so its amplitude is floored at 1 fV.
+    print(f"iso_dm_db = {decibels(abs(gates[0] - gates[1]) / max(abs(nodes[0] - nodes[1]), 1e-15)):.6g}")
+    print(f"vgate_mv = {min(map(abs, gates)) * 1e3:.6g}")
+    print(f"vleak_uv = {max(map(abs, nodes)) * 1e6:.6g}")
+
+
+def command_larger(args):
+    text = (Path(args.dir) / args.log).read_text(errors="replace") if (Path(args.dir) / args.log).is_file() else None
+    if text is None:
+        raise MeasureError(f"no log {args.log} in {args.dir}")
+    first, second = (logged_value(text, name) for name in args.names)
+    print(f"{args.out} = {larger(first, second):.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m macdor.measure")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder")
+    sub = parser.add_subparsers(dest="what", required=True)
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    digital = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "nan")))
+
+    one = sub.add_parser("wake")
+    one.add_argument("--record", default="wake.txt")
+    one.add_argument("--phases", nargs="+", default=["a", "b"])
+    one.add_argument("--pd-fall", type=float, default=1e-6)
+    one.add_argument("--vdd", type=float, default=supply)
+    one.add_argument("--vddd", type=float, default=digital)
+    one.set_defaults(run=command_wake)
+
+    one = sub.add_parser("gain")
+    one.add_argument("--record", default="macro.txt")
+    one.add_argument("--rf-frequency", type=float, default=5.81e9)
+    one.add_argument("--if-frequency", type=float, default=10e6)
+    one.add_argument("--delay", type=float, default=50e-9)
+    one.add_argument("--pd-fall", type=float, default=0.0)
+    one.add_argument("--vddd", type=float, default=digital)
+    one.set_defaults(run=command_gain)
+
+    one = sub.add_parser("isolation")
+    one.add_argument("--record", default="isolation.txt")
+    one.add_argument("--frequency", type=float, default=5.8e9)
+    one.add_argument("--periods", type=int, default=58)
+    one.set_defaults(run=command_isolation)
+
+    one = sub.add_parser("larger")
+    one.add_argument("--log", default="run.log")
+    one.add_argument("--names", nargs=2, required=True)
+    one.add_argument("--out", required=True)
+    one.set_defaults(run=command_larger)
+
+    args = parser.parse_args(argv)
+    for name in ("vdd", "vddd"):
+        if hasattr(args, name) and not math.isfinite(getattr(args, name)):
+            parser.error(f"--{name} is needed (or SIGNOFF_{name.upper()})")
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

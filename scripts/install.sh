@@ -1,0 +1,16 @@
+#!/usr/bin/env bash
+# Installs what the build and tests use; the EDA tools themselves come with the machine.
+set -euo pipefail
+
+missing=()
+for tool in make ngspice iverilog vvp yosys signoff; do
+  command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ] && [ "${missing[*]}" = make ]; then
+  apt-get update -qq && apt-get install -y -qq make
+elif [ ${#missing[@]} -gt 0 ]; then
+  echo "missing tools: ${missing[*]}" >&2
+  exit 1
+fi
+
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt

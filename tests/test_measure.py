@@ -1,0 +1,197 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from macdor import measure
+from macdor.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+PD_FALL = 1e-6
+
+
+def write_record(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def wake_columns(final, release, tau, ready_at, stop, phase="a", vcm=0.6):
+    time = np.linspace(0, stop, 40001)
+    differential = np.where(time > release, final * (1 - np.exp(-(time - release) / tau)), 0.0)
+    ready = np.where(time >= ready_at, VDD, 0.0)
+    return time, {f"ifp_{phase}": vcm + differential / 2, f"ifn_{phase}": vcm - differential / 2, f"ready_{phase}": ready}
+
+
+def record_of(time, *parts):
+    columns = {"time": time}
+    for part in parts:
+        columns |= part
+    return {name.lower(): value for name, value in columns.items()}
+
+
+# TONES
+
+def test_tone_gives_known_amplitude_and_phase():
+    time = np.linspace(0, 200e-9, 200001)
+    wave = 3e-3 * np.cos(2 * np.pi * 5.81e9 * time + 0.5)
+    value = measure.tone(time, wave, 5.81e9, 50e-9, 150e-9)
+    assert abs(abs(value) - 3e-3) < 3e-6
+    assert abs(np.angle(value) - 0.5) < 1e-2
+
+
+def test_tone_rejects_a_window_of_partial_periods():
+    time = np.linspace(0, 200e-9, 20001)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.tone(time, np.sin(2 * np.pi * 10e6 * time), 10e6, 0, 150e-9)
+
+
+def test_tone_rejects_a_window_past_the_record():
+    time = np.linspace(0, 100e-9, 20001)
+    with pytest.raises(MeasureError, match="covers"):
+        measure.tone(time, np.sin(2 * np.pi * 10e6 * time), 10e6, 50e-9, 150e-9)
+
+
+def test_decibels_refuse_zero():
+    assert measure.decibels(10) == pytest.approx(20)
+    with pytest.raises(MeasureError):
+        measure.decibels(0)
+
+
+# WAKE
+
+@pytest.mark.parametrize("final", [0.2, -0.2])
+def test_wake_of_an_exponential_after_ready(final):
+    release, tau, ready_at = PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6
+    time, columns = wake_columns(final, release, tau, ready_at, ready_at + 2.2e-6)
+    result = measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+    settle = release + tau * math.log(100) - PD_FALL
+    assert result["settle"] == pytest.approx(settle, abs=1e-9)
+    assert result["wake"] == pytest.approx(settle, abs=1e-9)
+    assert result["ready"] == pytest.approx(0.875e-6, abs=1e-9)
+    assert result["final"] == pytest.approx(final, rel=1e-3)
+
+
+def test_wake_is_ready_when_the_output_settled_first():
+    release, tau, ready_at = PD_FALL + 0.6e-6, 10e-9, PD_FALL + 0.875e-6
+    time, columns = wake_columns(0.2, release, tau, ready_at, ready_at + 2.2e-6)
+    result = measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+    assert result["wake"] == pytest.approx(0.875e-6, abs=1e-9)
+    assert result["ready"] - result["settle"] == pytest.approx(0.875e-6 - 0.6e-6 - 10e-9 * math.log(100), abs=1e-9)
+
+
+def test_wake_refuses_a_record_cut_before_settling():
+    time, columns = wake_columns(0.2, PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6, PD_FALL + 1.2e-6)
+    with pytest.raises(MeasureError, match="short of 2 us"):
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+
+
+@pytest.mark.parametrize("level", [0.0, 0.2])
+def test_wake_refuses_a_flat_output(level):
+    time, columns = wake_columns(0.2, PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6, 4e-6)
+    columns["ifp_a"] = np.full_like(time, 0.6 + level / 2)
+    columns["ifn_a"] = np.full_like(time, 0.6 - level / 2)
+    with pytest.raises(MeasureError):
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+
+
+def test_wake_refuses_a_small_final():
+    time, columns = wake_columns(0.04, PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6, 4e-6)
+    with pytest.raises(MeasureError, match="under 50 mV"):
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+
+
+def test_wake_refuses_a_pin_at_a_rail():
+    time, columns = wake_columns(0.2, PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6, 4e-6, vcm=0.15)
+    with pytest.raises(MeasureError, match="rail"):
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+
+
+def test_wake_refuses_a_ready_that_never_rises():
+    time, columns = wake_columns(0.2, PD_FALL + 0.6e-6, 60e-9, 10.0, 4e-6)
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+
+
+def test_worst_wake_in_both_orders():
+    early = {"wake": 0.88e-6, "ready": 0.88e-6, "settle": 0.7e-6, "final": 0.2}
+    late = {"wake": 0.98e-6, "ready": 0.9e-6, "settle": 0.98e-6, "final": 0.2}
+    for phases in ([early, late], [late, early]):
+        worst, margin = measure.worst_wake(phases)
+        assert worst is late
+        assert margin == pytest.approx(-80e-9)
+
+
+def test_wake_command_reads_both_phases(tmp_path, capsys):
+    time, first = wake_columns(0.2, PD_FALL + 0.6e-6, 20e-9, PD_FALL + 0.875e-6, 4.2e-6, "a")
+    _, second = wake_columns(0.2, PD_FALL + 0.62e-6, 20e-9, PD_FALL + 0.905e-6, 4.2e-6, "b")
+    write_record(tmp_path / "wake.txt", {"time": time} | first | second)
+    assert measure.main(["--dir", str(tmp_path), "wake", "--vdd", "1.2", "--vddd", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["wake_us"]) == pytest.approx(0.905, abs=1e-3)
+    assert float(printed["ready_margin_ns"]) == pytest.approx(875 - 600 - 20 * math.log(100), abs=1)
+
+
+# GAIN AND ISOLATION
+
+def test_gain_of_known_tones(tmp_path, capsys):
+    time = np.linspace(0, 1.2e-6, 300001)
+    ready = np.where(time >= 0.9e-6, VDD, 0.0)
+    rf = 4e-3 * np.sin(2 * np.pi * 5.81e9 * time)
+    intermediate = 40e-3 * np.sin(2 * np.pi * 10e6 * time)
+    columns = {"time": time, "rfp": 0.3 + rf / 2, "rfn": 0.3 - rf / 2, "ifp": 0.3 + intermediate / 2, "ifn": 0.3 - intermediate / 2, "ready": ready}
+    write_record(tmp_path / "macro.txt", columns)
+    assert measure.main(["--dir", str(tmp_path), "gain", "--vddd", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["gain_db"]) == pytest.approx(20, abs=0.03)
+    columns["rfp"], columns["ifp"] = columns["ifp"], columns["rfp"]
+    columns["rfn"], columns["ifn"] = columns["ifn"], columns["rfn"]
+    write_record(tmp_path / "macro.txt", columns)
+    assert measure.main(["--dir", str(tmp_path), "gain", "--vddd", "1.2"]) == 2
+    assert "no RF" in capsys.readouterr().err
+
+
+def test_isolation_takes_smaller_gate_over_larger_node_in_both_orders(tmp_path, capsys):
+    time = np.linspace(0, 20e-9, 40001)
+    wave = np.sin(2 * np.pi * 5.8e9 * time)
+    for gates, nodes in (((0.5, 0.45), (5e-3, 8e-3)), ((0.45, 0.5), (8e-3, 5e-3))):
+        columns = {"time": time, "lop": 0.7 + gates[0] * wave, "lon": 0.7 - gates[1] * wave, "ifqp": 0.28 + nodes[0] * wave, "ifqn": 0.28 + nodes[1] * wave}
+        write_record(tmp_path / "isolation.txt", columns)
+        assert measure.main(["--dir", str(tmp_path), "isolation"]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+        assert float(printed["iso_db"]) == pytest.approx(20 * math.log10(0.45 / 8e-3), abs=0.01)
+        assert float(printed["iso_dm_db"]) == pytest.approx(20 * math.log10(0.95 / 3e-3), abs=0.01)
+
+
+# LARGER OF TWO
+
+def test_larger_in_both_orders():
+    assert measure.larger(0.4, 1.3) == 1.3
+    assert measure.larger(1.3, 0.4) == 1.3
+
+
+def test_larger_command_reads_the_log(tmp_path, capsys):
+    for low, high in (("0.41", "1.27"), ("1.27", "0.41")):
+        (tmp_path / "run.log").write_text(f"idd_hold_low_ua = {low}\nidd_hold_high_ua = {high}\n")
+        assert measure.main(["--dir", str(tmp_path), "larger", "--names", "idd_hold_low_ua", "idd_hold_high_ua", "--out", "idd_ua"]) == 0
+        assert "idd_ua = 1.27" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["log_without_figure.txt", "log_garbled_figure.txt", "no_such_log.txt"])
+def test_larger_command_fails_on_a_bad_log(case):
+    assert measure.main(["--dir", str(CASES), "larger", "--log", case, "--names", "idd_hold_low_ua", "idd_hold_high_ua", "--out", "idd_ua"]) == 2
+
+
+# RECORDS
+
+@pytest.mark.parametrize("case", ["garbled_record.txt", "short_row_record.txt", "no_such_record.txt"])
+def test_bad_records_fail(case):
+    with pytest.raises(MeasureError):
+        measure.read_record(CASES / case)
+
+
+def test_missing_record_fails_the_command():
+    assert measure.main(["--dir", str(CASES), "isolation", "--record", "no_such_record.txt"]) == 2
