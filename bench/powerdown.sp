@@ -1,6 +1,7 @@
 MACDOR powerdown: analog supply current with PD high and the clock running, HOLD low and high
 .include ../spice/tia.spice
 .include ../spice/core.spice
+.include $ROOT/build/seq/macdor_seq_cells.spice
 .include ../spice/seq.spice
 .include ../spice/macdor.spice
 .include trim_code.sp
@@ -24,8 +25,8 @@ rlohigh lo_h 0 50
 rrflow rfp_l rfn_l 100
 rrfhigh rfp_h rfn_h 100
 
-xlow rfp_l rfn_l lo_l ifp_l ifn_l trim0 trim1 trim2 trim3 holdlow pd clk ready_l vddalow vddd 0 macdor
-xhigh rfp_h rfn_h lo_h ifp_h ifn_h trim0 trim1 trim2 trim3 holdhigh pd clk ready_h vddahigh vddd 0 macdor
+xlow rfp_l rfn_l lo_l ifp_l ifn_l trim0 trim1 trim2 trim3 holdlow pd clk ready_l vddalow vddd 0 macdor_cells
+xhigh rfp_h rfn_h lo_h ifp_h ifn_h trim0 trim1 trim2 trim3 holdhigh pd clk ready_h vddahigh vddd 0 macdor_cells
 
 * IF LOAD
 cifpl ifp_l 0 0.5p

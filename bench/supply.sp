@@ -42,9 +42,10 @@ cseqb seq_if_rst_n 0 5f
 cready ready 0 5f
 
 .control
-save i(vdda) i(vddd) v(ready)
+save i(vdda) i(vddd) v(ready) v(vddd)
 tran 1n 1.125u
-meas tran ready_at when v(ready)={vddd/2} rise=1
+let threshold = v(vddd)[0]/2
+meas tran ready_at when v(ready)=$&threshold rise=1
 meas tran ia avg i(vdda) from=1u to=1.125u
 meas tran id avg i(vddd) from=1u to=1.125u
 let idda_ma = -ia*1e3

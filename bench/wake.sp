@@ -1,6 +1,7 @@
 MACDOR wake: PD falls with the ring in HOLD and 10 mV DC at the RF port, two clock phases
 .include ../spice/tia.spice
 .include ../spice/core.spice
+.include $ROOT/build/seq/macdor_seq_cells.spice
 .include ../spice/seq.spice
 .include ../spice/macdor.spice
 .include trim_code.sp
@@ -32,8 +33,8 @@ vrfb rfsp_b rfsn_b 10m
 rrfpb rfsp_b rfp_b 50
 rrfnb rfsn_b rfn_b 50
 
-xa rfp_a rfn_a lo_a ifp_a ifn_a trim0 trim1 trim2 trim3 hold pd clka ready_a vdda vddd 0 macdor
-xb rfp_b rfn_b lo_b ifp_b ifn_b trim0 trim1 trim2 trim3 hold pd clkb ready_b vdda vddd 0 macdor
+xa rfp_a rfn_a lo_a ifp_a ifn_a trim0 trim1 trim2 trim3 hold pd clka ready_a vdda vddd 0 macdor_cells
+xb rfp_b rfn_b lo_b ifp_b ifn_b trim0 trim1 trim2 trim3 hold pd clkb ready_b vdda vddd 0 macdor_cells
 
 * IF LOAD
 cifpa ifp_a 0 0.5p

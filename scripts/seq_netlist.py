@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
-"""Write the mapped sequencer as a SPICE subcircuit of kit standard cells.
-
-Reads the Yosys JSON netlist and takes every cell's port order from the kit's
-own SPICE subcircuits, because the Liberty pin order differs from it.
-"""
 import argparse
 import json
 import re
 import sys
 
 
+# Pin order comes from the kit's SPICE subcircuits because Liberty lists the pins differently.
 def kit_port_orders(spice_path):
     orders = {}
     with open(spice_path) as spice:
@@ -36,7 +32,7 @@ def net_names(module):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="mapped sequencer to a SPICE subcircuit of kit cells")
     parser.add_argument("netlist_json")
     parser.add_argument("kit_spice")
     parser.add_argument("output")
