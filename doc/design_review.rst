@@ -40,7 +40,8 @@ each finding today, and "not yet run" where that part comes later.
      - blocks model_agreement
      - TIA budget as closed-loop bandwidth of at least 40 MHz at ss; the model
        takes the TIA's complex transimpedance at 10 MHz from an AC bench.
-     - loop bench (bandwidth); model tests not yet run
+     - loop bench prints f3db_mhz at every corner; the model and its tests
+       are not built yet
    * - R4
      - Without mismatch the differential LO at the IF nodes is zero at every
        code, so a sweep of differential isolation picks an arbitrary code.
@@ -54,7 +55,8 @@ each finding today, and "not yet run" where that part comes later.
      - costs LO drive
      - S11 band 5.45 to 6.15 GHz; at least 0.5 V a gate at tt and 0.42 V at ss
        and ff.
-     - balun bench at tt, ss and ff
+     - balun bench prints S11 at 5.45, 5.8 and 6.15 GHz, each gate's
+       amplitude and the phase error at tt, ss and ff
    * - R6
      - Ron of 30 ohm needs 27 to 40 um a switch, about 140 to 210 fF a side,
        against an 80 fF budget.

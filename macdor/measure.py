@@ -163,15 +163,17 @@ def _record(folder, name):
     return read_record(Path(folder) / name)
 
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def command_wake(args):
     record = _record(args.dir, args.record)
     phases = [wake(record, args.vdd, args.vddd, args.pd_fall, phase) for phase in args.phases]
     worst, margin = worst_wake(phases)
-    print(f"wake_us = {worst['wake'] * 1e6:.6g}")
-    print(f"ready_us = {worst['ready'] * 1e6:.6g}")
-    print(f"settle_us = {worst['settle'] * 1e6:.6g}")
-    print(f"final_mv = {worst['final'] * 1e3:.6g}")
-    print(f"ready_margin_ns = {margin * 1e9:.6g}")
+    report({"wake_us": worst["wake"] * 1e6, "ready_us": worst["ready"] * 1e6, "settle_us": worst["settle"] * 1e6,
+            "final_mv": worst["final"] * 1e3, "ready_margin_ns": margin * 1e9})
 
 
 def command_gain(args):
@@ -184,10 +186,8 @@ def command_gain(args):
     intermediate = tone(time, column(record, "ifp") - column(record, "ifn"), args.if_frequency, start, stop)
     if abs(rf) < RF_FLOOR:
         raise MeasureError(f"no RF at the RF pins: {abs(rf) * 1e6:.3g} uV at {args.rf_frequency:.6g} Hz")
-    print(f"gain_db = {decibels(abs(intermediate) / abs(rf)):.6g}")
-    print(f"ready_us = {(ready_at - args.pd_fall) * 1e6:.6g}")
-    print(f"vrf_mv = {abs(rf) * 1e3:.6g}")
-    print(f"vif_mv = {abs(intermediate) * 1e3:.6g}")
+    report({"gain_db": decibels(abs(intermediate) / abs(rf)), "ready_us": (ready_at - args.pd_fall) * 1e6,
+            "vrf_mv": abs(rf) * 1e3, "vif_mv": abs(intermediate) * 1e3})
 
 
 def command_isolation(args):
@@ -197,11 +197,10 @@ def command_isolation(args):
     start = stop - args.periods / args.frequency
     gates = [tone(time, column(record, name), args.frequency, start, stop) for name in ("lop", "lon")]
     nodes = [tone(time, column(record, name), args.frequency, start, stop) for name in ("ifqp", "ifqn")]
-    print(f"iso_db = {decibels(min(map(abs, gates)) / max(map(abs, nodes))):.6g}")
     # Without mismatch the differential leak is zero by symmetry, so its amplitude is floored at 1 fV.
-    print(f"iso_dm_db = {decibels(abs(gates[0] - gates[1]) / max(abs(nodes[0] - nodes[1]), 1e-15)):.6g}")
-    print(f"vgate_mv = {min(map(abs, gates)) * 1e3:.6g}")
-    print(f"vleak_uv = {max(map(abs, nodes)) * 1e6:.6g}")
+    report({"iso_db": decibels(min(map(abs, gates)) / max(map(abs, nodes))),
+            "iso_dm_db": decibels(abs(gates[0] - gates[1]) / max(abs(nodes[0] - nodes[1]), 1e-15)),
+            "vgate_mv": min(map(abs, gates)) * 1e3, "vleak_uv": max(map(abs, nodes)) * 1e6})
 
 
 def command_larger(args):
@@ -209,7 +208,7 @@ def command_larger(args):
     if text is None:
         raise MeasureError(f"no log {args.log} in {args.dir}")
     first, second = (logged_value(text, name) for name in args.names)
-    print(f"{args.out} = {larger(first, second):.6g}")
+    report({args.out: larger(first, second)})
 
 
 def main(argv=None):

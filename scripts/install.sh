@@ -13,4 +13,4 @@ elif [ ${#missing[@]} -gt 0 ]; then
   exit 1
 fi
 
-python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
