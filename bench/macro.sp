@@ -37,7 +37,7 @@ rif ifp ifn 20k
 
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(ready)
-tran 5p 1.04u 0.7u 5p
+tran 5p 1.04u 0.7u 8p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

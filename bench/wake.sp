@@ -46,7 +46,7 @@ rifb ifp_b ifn_b 20k
 
 .control
 save v(ifp_a) v(ifn_a) v(ready_a) v(ifp_b) v(ifn_b) v(ready_b)
-tran 0.2n 4u 0 0.5n
+tran 0.2n 4u 0 2n
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-specification and the plan. Each finding below was worked through a concrete
-case, and the plan was fixed before the circuits were drawn up. A second
-reading of the plan later added S1 and S2. The last column says what covers
-each finding today, and "not yet run" where that part comes later.
+Before any design work the plan was read against the specification alone,
+and concrete cases were worked through it: headroom, range, stability and
+start-up at the worst corner, the logic's sequences and the cost of the
+longest run. Each finding below comes with its failing case, and the plan was
+fixed before the circuits were sized. A second reading of the plan later
+added S1 and S2. The last column says what covers each finding today, and
+"not yet run" where that part comes later.
 
 .. list-table::
    :header-rows: 1
