@@ -14,16 +14,16 @@ MACDOR is a duty-cycled 5.8 GHz direct-conversion downconverter macro for the re
 
 ## Results
 
-Every figure below is from the schematic, with the sequencer in Icarus through d_cosim (macro) or as its kit-cell netlist at transistor level (wake, powerdown, supply). None is from an extracted layout yet, since the core is not drawn. Unless a row says otherwise, the run was `signoff run signoff/macdor.toml` at tt (tt, 1.2 V, 27 C), ss (ss, 1.08 V, -40 C, wcs passives) and ff (ff, 1.32 V, 85 C, bcs passives), and the worst value is given with its corner. The trim code is tied at 1000.
+Every figure below is from the schematic, with the sequencer in Icarus through d_cosim (macro) or as its kit-cell netlist at transistor level (wake, powerdown, supply). None is from an extracted layout yet, since the core is not drawn. The run was `signoff run signoff/macdor.toml`, as CI runs it, at tt (tt, 1.2 V, 27 C), ss (ss, 1.08 V, -40 C, wcs passives) and ff (ff, 1.32 V, 85 C, bcs passives), and the worst value is given with its corner. The trim code is tied at 1000.
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
 | conversion gain, RF pins to IF pins, RF at LO + 10 MHz | >= 10 dB | 24.0 dB | 22.9 dB (ff) | macro |
-| wake-up, PD falling to READY with the IF within 1 % | <= 1 us | 0.867 us | 0.867 us (ss) | wake (1) |
-| READY less the IF's last exit from the 1 % band | >= 0 ns | 270 ns | 270 ns (tt) | wake (1) |
+| wake-up, PD falling to READY with the IF within 1 % | <= 1 us | 0.867 us | 0.867 us (ss) | wake |
+| READY less the IF's last exit from the 1 % band | >= 0 ns | 270 ns | 270 ns (tt) | wake |
 | power-down current, larger of HOLD low and high | <= 2 uA | 0.009 uA | 0.31 uA (ff) | powerdown |
 | active supply current, LO drive excluded | <= 2.6 mA | 1.67 mA | tt only | supply |
-| LO-to-IF isolation, single-ended, 10 seeds a corner | >= 35 dB | | 60.3 dB (ff, seed 1) | isolation |
+| LO-to-IF isolation, single-ended, 10 seeds a corner | >= 35 dB | 67.7 dB (worst seed) | 60.3 dB (ff, seed 1) | isolation |
 | phase margin, differential loop | >= 55 deg | 91.3 deg | 86.0 deg (ss) | loop |
 | phase margin, common-mode loop | >= 50 deg | 75.1 deg | 73.6 deg (ff) | loop |
 | bias start-up from power-down | <= 0.3 us | 0.142 us | 0.160 us (ss) | startup |
@@ -31,9 +31,7 @@ Every figure below is from the schematic, with the sequencer in Icarus through d
 | input-referred noise at 100 kHz (stretch) | <= 5 nV/rtHz | 13.2 | 13.9 (ff) | noise, an estimate from .noise in HOLD |
 | IIP2, model agreement, sequencer slack and routing | | | not built yet | signoff/pending |
 
-(1) The whole run timed the wake bench out at ss under its earlier 20-minute limit. These wake figures come from `signoff sim signoff/macdor.toml wake --corner tt,ss` and `--corner ss,ff` on the same circuit. The bench now allows 60 minutes and takes a 2 ns step limit.
-
-The loop bench also prints the OTA's own figures: DC gain 50.1 dB at tt and 47.8 dB at ff (target 50 dB), closed-loop bandwidth 50.6 MHz at tt and 53.5 MHz at ss (target 40 MHz at ss), and OTA current 1.67 mA at tt and 2.63 mA at ff (target 1.9 mA). The two misses at ff are open items.
+The loop bench also prints, in `signoff sim signoff/macdor.toml loop` at each corner, the OTA's own figures: DC gain 50.1 dB at tt and 47.8 dB at ff (target 50 dB), closed-loop bandwidth 50.6 MHz at tt and 53.5 MHz at ss (target 40 MHz at ss), and OTA current 1.67 mA at tt and 2.63 mA at ff (target 1.9 mA). The two misses at ff are open items.
 
 ## Set-up and use
 
