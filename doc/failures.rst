@@ -44,21 +44,19 @@ OTA and TIA
   and the common mode recentred.
 - With 2u reset switches the TIA still had a gain of 4.4 in reset. The
   switches are now 10u.
-- Open: the open-loop DC gain is 47.8 dB at ff against 50 dB (loop
-  bench). Longer
-  first-stage loads collapse the common-mode phase margin.
+- Open: the open-loop DC gain is 47.8 dB at ff against 50 dB (loop bench).
+  Longer first-stage loads collapse the common-mode phase margin.
 
 LO path
 -------
 
 - nMOS varactors leaked too much. An inverted unit tunnels 16 nA at ff and
-  85 C in a hand run, so the bank drew 0.25 uA at code 15 against its 0.2 uA share. pMOS
-  varactors with LOM biased to VSS cut the worst case to 0.06 uA.
+  85 C in a hand run, so the bank drew 0.25 uA at code 15 against its 0.2 uA
+  share. pMOS varactors with LOM biased to VSS cut the worst case to 0.06 uA.
 - The trim range was short of 8 degrees (7.06, then 7.78), because LOM sits
   near a voltage minimum of the Marchand. The unit varactor was widened to
-  W = 7.1u, which gives 8.39 degrees in a development sweep of the
-  balun bench over the 16 codes at tt (the trim sweep is not a committed bench
-  yet).
+  W = 7.1u, which gives 8.39 degrees in a development sweep of the balun
+  bench over the 16 codes at tt (the trim sweep is not a committed bench yet).
 
 Sequencer and benches
 ---------------------
