@@ -36,29 +36,23 @@ xcgn gbn 0 cap_cmim w=58u l=58u
 save i(vib) i(vdda) v(vcm) v(vgb)
 tran 0.2n 2.5u
 
-* Final values from the last 0.4 us; the record must already be flat there
-let iref = -i(vib)
-meas tran ifinal avg iref from=2.1u to=2.5u
-meas tran iearly avg iref from=1.7u to=2.1u
 meas tran vcm_v avg v(vcm) from=2.1u to=2.5u
 meas tran vgb_v avg v(vgb) from=2.1u to=2.5u
 meas tran iddfinal avg i(vdda) from=2.1u to=2.5u
+
 * Power-down state before the edge
 meas tran iddpd avg i(vdda) from=50n to=100n
-meas tran ibiaspd avg iref from=50n to=100n
-let drift = abs(iearly - ifinal)/abs(ifinal)
-let err = abs(iref - ifinal)/abs(ifinal)
-
-* A record still drifting, or a current that never started, makes tsettle fail
-if (drift > 0.002) or (ifinal < 1u)
-  let err = err + 1
-end
-meas tran tsettle when err=0.02 fall=last
-let start_us = (tsettle - 100n)/1u
-let ibias_ua = ifinal/1u
+meas tran ibiaspd avg i(vib) from=50n to=100n
 let idd_ua = -iddfinal/1u
 let pd_ua = -iddpd/1u
-let ibias_pd_na = ibiaspd/1n
-print start_us ibias_ua vcm_v vgb_v idd_ua pd_ua ibias_pd_na
+let ibias_pd_na = -ibiaspd/1n
+print vcm_v vgb_v idd_ua pd_ua ibias_pd_na
+
+* Reference current for the start-up time
+let iref = -i(vib)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata startup.txt iref
 .endc
 .end

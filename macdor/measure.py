@@ -144,6 +144,21 @@ def wake(record, vdd, vddd, pd_fall, phase=""):
     return {"ready": ready_at - pd_fall, "settle": settle_at - pd_fall, "wake": max(ready_at, settle_at) - pd_fall, "final": final}
 
 
+def startup(record, enable, share=0.02):
+    """Start-up of a reference current: seconds from the enable edge until it stays within share of final, and final (A)."""
+    time, current = column(record, "time"), column(record, "iref")
+    if time[-1] < enable + 1.2e-6:
+        raise MeasureError(f"the record ends {(time[-1] - enable) * 1e6:.3f} us after the enable, short of 1.2 us")
+    tail = time >= time[-1] - 0.4e-6
+    before = (time >= time[-1] - 0.8e-6) & ~tail
+    final, earlier = float(np.mean(current[tail])), float(np.mean(current[before]))
+    if abs(final) < 1e-6:
+        raise MeasureError(f"the final current is {final * 1e6:.3f} uA: the reference never started")
+    if abs(earlier - final) > 0.002 * abs(final):
+        raise MeasureError(f"the current still drifts by {abs(earlier - final) / abs(final) * 100:.2f} % over the last 0.8 us")
+    return last_exit(time, current, final, share, enable) - enable, final
+
+
 def worst_wake(phases):
     """The phase with the later wake; the ready margin (READY less settling) is the smallest of all phases."""
     if not phases:
@@ -174,6 +189,11 @@ def command_wake(args):
     worst, margin = worst_wake(phases)
     report({"wake_us": worst["wake"] * 1e6, "ready_us": worst["ready"] * 1e6, "settle_us": worst["settle"] * 1e6,
             "final_mv": worst["final"] * 1e3, "ready_margin_ns": margin * 1e9})
+
+
+def command_startup(args):
+    seconds, final = startup(_record(args.dir, args.record), args.enable)
+    report({"start_us": seconds * 1e6, "ibias_ua": final * 1e6})
 
 
 def command_gain(args):
@@ -225,6 +245,11 @@ def main(argv=None):
     one.add_argument("--vdd", type=float, default=supply)
     one.add_argument("--vddd", type=float, default=digital)
     one.set_defaults(run=command_wake)
+
+    one = sub.add_parser("startup")
+    one.add_argument("--record", default="startup.txt")
+    one.add_argument("--enable", type=float, default=100e-9)
+    one.set_defaults(run=command_startup)
 
     one = sub.add_parser("gain")
     one.add_argument("--record", default="macro.txt")

@@ -135,6 +135,39 @@ def test_wake_command_reads_both_phases(tmp_path, capsys):
     assert float(printed["ready_margin_ns"]) == pytest.approx(875 - 600 - 20 * math.log(100), abs=1)
 
 
+# START-UP
+
+def startup_record(final, delay, tau, stop):
+    time = np.linspace(0, stop, 25001)
+    current = np.where(time > delay, final * (1 - np.exp(-(time - delay) / tau)), 0.0)
+    return {"time": time, "iref": current}
+
+
+def test_startup_of_an_exponential():
+    seconds, final = measure.startup(startup_record(10e-6, 130e-9, 20e-9, 2.5e-6), 100e-9)
+    assert seconds == pytest.approx(30e-9 + 20e-9 * math.log(50), abs=1e-9)
+    assert final == pytest.approx(10e-6, rel=1e-4)
+
+
+def test_startup_refuses_a_current_that_never_starts():
+    with pytest.raises(MeasureError, match="never started"):
+        measure.startup(startup_record(0.0, 130e-9, 20e-9, 2.5e-6), 100e-9)
+
+
+def test_startup_refuses_a_drifting_record():
+    with pytest.raises(MeasureError, match="drifts"):
+        measure.startup(startup_record(10e-6, 130e-9, 600e-9, 2.5e-6), 100e-9)
+
+
+def test_startup_refuses_a_short_record():
+    with pytest.raises(MeasureError, match="short of"):
+        measure.startup(startup_record(10e-6, 130e-9, 20e-9, 1.0e-6), 100e-9)
+
+
+def test_startup_command_fails_on_a_missing_record():
+    assert measure.main(["--dir", str(CASES), "startup", "--record", "no_such_record.txt"]) == 2
+
+
 # GAIN AND ISOLATION
 
 def test_gain_of_known_tones(tmp_path, capsys):
