@@ -43,21 +43,13 @@ let s11_mid_db = s11[1]
 let s11_hi_db = s11[2]
 print s11_lo_db s11_mid_db s11_hi_db
 
-* Fundamental of each gate over 10 whole periods after 6 ns, 100 points a period
-tran 1.7241379p 7.7241379n 6n
-linearize v(lop) v(lon)
-let npt = length(time) - 1
-let tt = time[0,npt-1]
-let vp = v(lop)[0,npt-1]
-let vn = v(lon)[0,npt-1]
-let wt = 2*pi*5.8e9*tt
-let zp = 2*mean(vp*cos(wt)) - j(2*mean(vp*sin(wt)))
-let zn = 2*mean(vn*cos(wt)) - j(2*mean(vn*sin(wt)))
-let vlop_v = mag(zp)
-let vlon_v = mag(zn)
-let dph = phase(zp/zn)
-let phase_err_deg = (dph - pi*(2*(dph gt 0) - 1))*180/pi
-let amp_err_db = db(vlop_v/vlon_v)
-print vlop_v vlon_v phase_err_deg amp_err_db
+* Gate fundamentals over the last 10 whole periods, after 6 ns of settling
+tran 1.7241379p 7.8n 6n
+let lop = v(lop)
+let lon = v(lon)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata balun.txt lop lon
 .endc
 .end

@@ -223,6 +223,21 @@ def command_isolation(args):
             "vgate_mv": min(map(abs, gates)) * 1e3, "vleak_uv": max(map(abs, nodes)) * 1e6})
 
 
+def balance(positive, negative):
+    """Peak amplitudes of two antiphase tones, their phase error from 180 degrees and their amplitude ratio in dB."""
+    return {"vlop_v": abs(positive), "vlon_v": abs(negative), "phase_err_deg": math.degrees(np.angle(-positive / negative)),
+            "amp_err_db": decibels(abs(positive) / abs(negative))}
+
+
+def command_balance(args):
+    record = _record(args.dir, args.record)
+    time = column(record, "time")
+    stop = time[-1]
+    start = stop - args.periods / args.frequency
+    positive, negative = (tone(time, column(record, name), args.frequency, start, stop) for name in ("lop", "lon"))
+    report(balance(positive, negative))
+
+
 def command_larger(args):
     text = (Path(args.dir) / args.log).read_text(errors="replace") if (Path(args.dir) / args.log).is_file() else None
     if text is None:
@@ -265,6 +280,12 @@ def main(argv=None):
     one.add_argument("--frequency", type=float, default=5.8e9)
     one.add_argument("--periods", type=int, default=58)
     one.set_defaults(run=command_isolation)
+
+    one = sub.add_parser("balance")
+    one.add_argument("--record", default="balun.txt")
+    one.add_argument("--frequency", type=float, default=5.8e9)
+    one.add_argument("--periods", type=int, default=10)
+    one.set_defaults(run=command_balance)
 
     one = sub.add_parser("larger")
     one.add_argument("--log", default="run.log")

@@ -199,6 +199,24 @@ def test_isolation_takes_smaller_gate_over_larger_node_in_both_orders(tmp_path, 
         assert float(printed["iso_dm_db"]) == pytest.approx(20 * math.log10(0.95 / 3e-3), abs=0.01)
 
 
+# BALUN BALANCE
+
+def test_balance_of_known_gate_tones(tmp_path, capsys):
+    time = np.linspace(0, 8e-9, 40001)
+    phase = 2 * np.pi * 5.8e9 * time
+    for first, second, sign in (("lop", "lon", 1), ("lon", "lop", -1)):
+        columns = {"time": time, first: 0.73 + 0.6 * np.cos(phase), second: 0.73 + 0.5 * np.cos(phase + np.radians(178))}
+        write_record(tmp_path / "balun.txt", columns)
+        assert measure.main(["--dir", str(tmp_path), "balance"]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+        assert float(printed["phase_err_deg"]) == pytest.approx(2 * sign, abs=0.01)
+        assert float(printed["amp_err_db"]) == pytest.approx(sign * 20 * math.log10(0.6 / 0.5), abs=0.01)
+
+
+def test_balance_fails_on_a_missing_record():
+    assert measure.main(["--dir", str(CASES), "balance", "--record", "no_such_record.txt"]) == 2
+
+
 # LARGER OF TWO
 
 def test_larger_in_both_orders():
