@@ -1,8 +1,8 @@
 // Wake-up sequencer that brings the MACDOR bias and IF stage out of power-down.
 `timescale 1ns / 1ps
 module macdor_seq #(
-    parameter int N_BIAS   = 16,
-    parameter int N_SETTLE = 8
+    parameter int N_BIAS   = 13,
+    parameter int N_SETTLE = 2
 ) (
     input  logic clk,
     input  logic pd,        // high is power-down, clears every register
@@ -66,7 +66,8 @@ module macdor_seq #(
   end
 
   // OUTPUT DECODE
-  assign bias_en  = state[0];
+  // bias_en follows PD directly, so the reference starts during the synchroniser's two or three clocks.
+  assign bias_en  = ~pd;
   assign if_rst_n = state[1] & state[0];
   assign ready    = &state;
 

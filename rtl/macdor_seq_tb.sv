@@ -2,13 +2,13 @@
 `timescale 1ns / 1ps
 module macdor_seq_tb;
 
-  localparam int N_BIAS = 16;
-  localparam int N_SETTLE = 8;
+  localparam int N_BIAS = 13;
+  localparam int N_SETTLE = 2;
   localparam real PERIOD = 31.25;
   localparam int BIAS_EDGE = 3;  // synchroniser plus the state register
   localparam int RSTN_EDGE = BIAS_EDGE + N_BIAS;
   localparam int READY_EDGE = RSTN_EDGE + N_SETTLE + 1;
-  localparam real READY_MAX_NS = 875.0 + 0.5;
+  localparam real READY_MAX_NS = (4 + N_BIAS + N_SETTLE) * PERIOD + 0.5;
 
   logic clk = 1'b0;
   logic pd;
@@ -29,12 +29,19 @@ module macdor_seq_tb;
   endtask
 
   // OUTPUT MONITORS
-  // Outputs may move only just after a clock edge or while PD is high.
-  always @(bias_en or if_rst_n or ready) begin
+  // if_rst_n and ready may move only just after a clock edge or while PD is high; bias_en follows PD.
+  always @(if_rst_n or ready)
     if (!pd && ($realtime - last_edge) > 2.0) fail("output moved away from a clock edge");
+
+  // The rules are judged 1 ns after any change, because PD clears bias_en through one gate and the
+  // registers through their reset path, and the two need not land in the same simulation step.
+  always @(bias_en or if_rst_n or ready) begin
+    #1;
     if (ready === 1'b1 && !(bias_en === 1'b1 && if_rst_n === 1'b1)) fail("ready without bias and IF");
     if (if_rst_n === 1'b1 && bias_en !== 1'b1) fail("IF released with the bias off");
   end
+
+  always @(pd or bias_en) #0.1 if (bias_en !== !pd) fail("bias_en is not the inverse of PD");
 
   task automatic expect_outputs(input logic b, input logic r, input logic y, input string where);
     if (bias_en !== b || if_rst_n !== r || ready !== y)
@@ -52,7 +59,7 @@ module macdor_seq_tb;
     for (int edge_count = 1; edge_count <= READY_EDGE + 4; edge_count++) begin
       @(posedge clk);
       #1;
-      expect_outputs(edge_count >= BIAS_EDGE, edge_count >= RSTN_EDGE, edge_count >= READY_EDGE,
+      expect_outputs(1, edge_count >= RSTN_EDGE, edge_count >= READY_EDGE,
                      $sformatf("edge %0d after PD fell", edge_count));
       if (ready === 1'b1 && t_ready < 0) t_ready = $realtime - 1.0;
     end
@@ -99,12 +106,12 @@ module macdor_seq_tb;
     wake(5.0);
     @(posedge clk);
     #3 pd = 1'b1;
-    #(PERIOD) pd = 1'b0;
     #0.5 expect_outputs(0, 0, 0, "PD glitch cleared the outputs");
+    #(PERIOD - 0.5) pd = 1'b0;
     for (int edge_count = 1; edge_count <= READY_EDGE + 2; edge_count++) begin
       @(posedge clk);
       #1;
-      expect_outputs(edge_count >= BIAS_EDGE, edge_count >= RSTN_EDGE, edge_count >= READY_EDGE,
+      expect_outputs(1, edge_count >= RSTN_EDGE, edge_count >= READY_EDGE,
                      $sformatf("re-wake edge %0d", edge_count));
     end
 
