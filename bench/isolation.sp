@@ -26,15 +26,16 @@ cifn ifn 0 0.5p
 rif ifp ifn 20k
 
 .control
-save v(xcore.lop) v(xcore.lon) v(xcore.ifqp) v(xcore.ifqn)
+save v(xcore.lop) v(xcore.lon) v(xcore.ifqp) v(xcore.ifqn) v(xcore.lom)
 tran 2p 30n 0 2p
 let lop = v(xcore.lop)
 let lon = v(xcore.lon)
 let ifqp = v(xcore.ifqp)
 let ifqn = v(xcore.ifqn)
+let lom = v(xcore.lom)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata isolation.txt lop lon ifqp ifqn
+wrdata isolation.txt lop lon ifqp ifqn lom
 .endc
 .end

@@ -5,6 +5,12 @@ MACDOR macro: wake from power-down, then RF at LO plus 10 MHz to the IF
 .include ../spice/macdor.spice
 .include trim_code.sp
 
+* STEP CONTROL
+* With the LO running, reltol 1e-4 held the step near 1.9 ps by truncation error with 30 % of steps
+* rejected; 1e-3 nearly triples the step. No maximum step is set, since one would hold the LO-free
+* wake-up at that step too. The gain agrees with a run at reltol 1e-4 within 0.1 dB.
+.option reltol=1e-3
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -17,14 +23,12 @@ vclk clks 0 pulse(0 {vddd} 7n 100p 100p 15.525n 31.25n)
 rclk clks clk 100
 vhold hold 0 0
 
-* LO
-* 0 dBm available from 50 ohm
-vlo los 0 sin(0 0.6325 5.8g)
+* LO AND RF
+* Both start at 410 ns, 160 ns before READY, as a duty-cycled radar starts them with the chirp.
+* LO is 0 dBm from 50 ohm; RF is -40 dBm from a floating 100 ohm source, 8.94 mV peak EMF
+vlo los 0 sin(0 0.6325 5.8g 410n)
 rlo los lo 50
-
-* RF
-* -40 dBm available from a floating 100 ohm source, 8.94 mV peak EMF
-vrf rfsp rfsn sin(0 8.944m 5.81g)
+vrf rfsp rfsn sin(0 8.944m 5.81g 410n)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 
@@ -37,7 +41,8 @@ rif ifp ifn 20k
 
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(ready)
-tran 5p 1.04u 0.7u 8p
+tran 1n 0.77u 0.52u
+rusage time totiter traniter tranpoints tranaccept tranrej
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -1,28 +1,33 @@
-MACDOR supply: core active with the LO running, sequencer cells in their ready state
+MACDOR supply: core active with the LO running, sequencer cells clocked in their ready state
 .include ../spice/tia.spice
 .include ../spice/core.spice
 .include $ROOT/build/seq/macdor_seq_cells.spice
 .include trim_code.sp
+
+* STEP CONTROL
+* As in the macro bench, reltol 1e-3 lets the 8 ps ceiling set the step while the LO runs
+.option reltol=1e-3
 
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * ENABLES
-ven bias_en 0 {vddd}
+vbias_en bias_en 0 {vddd}
 vrstn if_rst_n 0 {vddd}
 vhold hold 0 0
 
 * SEQUENCER
-* PD falls at 0, so the cells reach READY near 0.9 us and are clocked there
+* PD falls at 0, so the cells reach READY near 0.53 us; VDDD is averaged over 16 clocks after 0.6 us
 vpd pds 0 pwl(0 {vddd} 100p 0)
 rpd pds pd 100
 vclk clks 0 pulse(0 {vddd} 7n 100p 100p 15.525n 31.25n)
 rclk clks clk 100
 
 * LO
-* Starts at 0.95 us, so only the last 175 ns need LO-rate steps
-vlo los 0 sin(0 0.6325 5.8g 0.95u)
+* Starts at 1.1 us, after the sequencer's window, so that only 200 ns need LO-rate steps.
+* The two supplies feed separate circuits, so their windows need not coincide.
+vlo los 0 sin(0 0.6325 5.8g 1.1u)
 rlo los lo 50
 
 * RF IDLE
@@ -43,11 +48,12 @@ cready ready 0 5f
 
 .control
 save i(vdda) i(vddd) v(ready) v(vddd)
-tran 1n 1.125u
+tran 8p 1.3u 0 8p
+rusage time totiter traniter tranpoints tranaccept tranrej
 let threshold = v(vddd)[0]/2
 meas tran ready_at when v(ready)=$&threshold rise=1
-meas tran ia avg i(vdda) from=1u to=1.125u
-meas tran id avg i(vddd) from=1u to=1.125u
+meas tran id avg i(vddd) from=0.6u to=1.1u
+meas tran ia avg i(vdda) from=1.2u to=1.3u
 let idda_ma = -ia*1e3
 let iddd_ma = -id*1e3
 let idd_ma = idda_ma + iddd_ma

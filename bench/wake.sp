@@ -1,7 +1,6 @@
-MACDOR wake: PD falls with the ring in HOLD and 10 mV DC at the RF port, two clock phases
+MACDOR wake: two wake-ups from power-down in HOLD with 10 mV DC at the RF port
 .include ../spice/tia.spice
 .include ../spice/core.spice
-.include $ROOT/build/seq/macdor_seq_cells.spice
 .include ../spice/seq.spice
 .include ../spice/macdor.spice
 .include trim_code.sp
@@ -11,45 +10,39 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * CONTROL
-* PD high for 1 us, then falls; phase b's clock lags phase a's by half a period
-vpd pds 0 pwl(0 {vddd} 1u {vddd} 1.0001u 0)
+* Clock edges cross mid-supply at 7.05 ns + k 31.25 ns. PD is high for 1 us before each wake-up.
+* The first fall comes 0.5 ns after edge 32, the worst phase; the second comes half a period
+* later in the clock cycle, 0.5 ns after edge 149 plus 15.625 ns.
+vpd pds 0 pwl(0 {vddd} 1007.55n {vddd} 1007.65n 0 3.65u 0 3.6501u {vddd} 4679.425n {vddd} 4679.525n 0)
 rpd pds pd 100
-vclka clkas 0 pulse(0 {vddd} 7n 100p 100p 15.525n 31.25n)
-rclka clkas clka 100
-vclkb clkbs 0 pulse(0 {vddd} 22.625n 100p 100p 15.525n 31.25n)
-rclkb clkbs clkb 100
+vclk clks 0 pulse(0 {vddd} 7n 100p 100p 15.525n 31.25n)
+rclk clks clk 100
 vhold hold 0 {vdd}
 
 * LO IDLE
-rloa lo_a 0 50
-rlob lo_b 0 50
+rlo lo 0 50
 
 * RF
 * 10 mV DC behind a floating 100 ohm source
-vrfa rfsp_a rfsn_a 10m
-rrfpa rfsp_a rfp_a 50
-rrfna rfsn_a rfn_a 50
-vrfb rfsp_b rfsn_b 10m
-rrfpb rfsp_b rfp_b 50
-rrfnb rfsn_b rfn_b 50
+vrf rfsp rfsn 10m
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
 
-xa rfp_a rfn_a lo_a ifp_a ifn_a trim0 trim1 trim2 trim3 hold pd clka ready_a vdda vddd 0 macdor_cells
-xb rfp_b rfn_b lo_b ifp_b ifn_b trim0 trim1 trim2 trim3 hold pd clkb ready_b vdda vddd 0 macdor_cells
+xdut rfp rfn lo ifp ifn trim0 trim1 trim2 trim3 hold pd clk ready vdda vddd 0 macdor
 
 * IF LOAD
-cifpa ifp_a 0 0.5p
-cifna ifn_a 0 0.5p
-rifa ifp_a ifn_a 20k
-cifpb ifp_b 0 0.5p
-cifnb ifn_b 0 0.5p
-rifb ifp_b ifn_b 20k
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
+rif ifp ifn 20k
 
 .control
-save v(ifp_a) v(ifn_a) v(ready_a) v(ifp_b) v(ifn_b) v(ready_b)
-tran 0.2n 4u 0 2n
+save v(pd) v(ifp) v(ifn) v(ready) v(xdut.bias_en) v(xdut.if_rst_n) v(xdut.xcore.vcm) v(xdut.xcore.vgb) vdda#branch
+tran 0.2n 7.3u 0 2n
+rusage time totiter traniter tranpoints tranaccept tranrej
+let idda = -vdda#branch
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata wake.txt v(ifp_a) v(ifn_a) v(ready_a) v(ifp_b) v(ifn_b) v(ready_b)
+wrdata wake.txt v(pd) v(ifp) v(ifn) v(ready) v(xdut.bias_en) v(xdut.if_rst_n) v(xdut.xcore.vcm) v(xdut.xcore.vgb) idda
 .endc
 .end

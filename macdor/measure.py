@@ -11,6 +11,7 @@ import numpy as np
 
 PERIOD_TOLERANCE = 1e-6  # a window must hold whole periods to this share of a period
 RF_FLOOR = 10e-6  # an RF tone smaller than this at the pins means the source is not connected
+RELEASE_GUARD = 5e-9  # the bias band is judged up to this long before the IF release
 
 
 class MeasureError(Exception):
@@ -123,25 +124,83 @@ def last_exit(time, values, final, share, after):
     return time[last] + (edge - before) / (after_value - before) * (time[last + 1] - time[last])
 
 
-def wake(record, vdd, vddd, pd_fall, phase=""):
-    """Wake-up of one clock phase, in seconds from PD falling: ready, settle, wake (the later), final (V)."""
+def falls_and_rises(time, logic, threshold):
+    """Times of every fall and every rise of a logic signal through the threshold, interpolated."""
+    above = logic >= threshold
+    crossings = np.nonzero(above[1:] != above[:-1])[0] + 1
+    falls, rises = [], []
+    for index in crossings:
+        low, high = logic[index - 1], logic[index]
+        at = time[index - 1] + (threshold - low) / (high - low) * (time[index] - time[index - 1])
+        (rises if above[index] else falls).append(at)
+    return falls, rises
+
+
+def wake_windows(record, vddd):
+    """One window for each fall of PD, from the fall to the next rise of PD or the end of the record."""
     time = column(record, "time")
-    suffix = f"_{phase}" if phase else ""
-    positive, negative = column(record, f"ifp{suffix}"), column(record, f"ifn{suffix}")
-    ready = column(record, f"ready{suffix}")
+    falls, rises = falls_and_rises(time, column(record, "pd"), vddd / 2)
+    if not falls:
+        raise MeasureError("PD never falls in the record")
+    windows = []
+    for fall in falls:
+        later = [rise for rise in rises if rise > fall]
+        windows.append((fall, later[0] if later else time[-1]))
+    return windows
+
+
+def wake(record, vdd, vddd, pd_fall, end):
+    """Wake-up after one fall of PD, in seconds from the fall: ready, settle, wake (the later), final (V).
+
+    The final value is the mean of the window's last 0.5 us, and the window must reach 2 us past READY.
+    """
+    time = column(record, "time")
+    positive, negative = column(record, "ifp"), column(record, "ifn")
     differential = positive - negative
-    ready_at = first_rise(time, ready, vddd / 2, after=pd_fall)
-    if time[-1] < ready_at + 2e-6 * (1 - 1e-9):
-        raise MeasureError(f"the record ends {(time[-1] - ready_at) * 1e6:.3f} us after READY, short of 2 us")
-    tail = time >= time[-1] - 0.5e-6
+    ready_at = first_rise(time, column(record, "ready"), vddd / 2, after=pd_fall)
+    if ready_at >= end:
+        raise MeasureError(f"READY rises at {ready_at * 1e6:.3f} us, after the window ends at {end * 1e6:.3f} us")
+    if end < ready_at + 2e-6 * (1 - 1e-9):
+        raise MeasureError(f"the window ends {(end - ready_at) * 1e6:.3f} us after READY, short of 2 us")
+    tail = (time >= end - 0.5e-6) & (time <= end)
     final = float(np.mean(differential[tail]))
     if abs(final) < 50e-3:
         raise MeasureError(f"the final output is {final * 1e3:.2f} mV, under 50 mV (a gain under 5, or a dead output)")
     for name, pin in (("IFP", positive), ("IFN", negative)):
         if np.min(pin[tail]) < 0.1 or np.max(pin[tail]) > vdd - 0.1:
             raise MeasureError(f"{name} is within 0.1 V of a rail at the end (from {np.min(pin[tail]):.3f} to {np.max(pin[tail]):.3f} V): clipped")
-    settle_at = last_exit(time, differential, final, 0.01, pd_fall)
+    inside = time <= end
+    settle_at = last_exit(time[inside], differential[inside], final, 0.01, pd_fall)
     return {"ready": ready_at - pd_fall, "settle": settle_at - pd_fall, "wake": max(ready_at, settle_at) - pd_fall, "final": final}
+
+
+def bias_settle(record, vddd, pd_fall, end, names=("xdut.xcore.vcm", "xdut.xcore.vgb", "idda")):
+    """Seconds from bias_en rising until every named column stays within 1 % of its final value.
+
+    The final value is the mean of the window's last 0.5 us. The band is judged up to 5 ns before the IF
+    release, since the release switches start to move the supply current before their enable crosses
+    mid-supply; a column still outside the band there is judged over the whole window instead.
+    """
+    time = column(record, "time")
+    enable_at = first_rise(time, column(record, "xdut.bias_en"), vddd / 2, after=pd_fall)
+    release_at = first_rise(time, column(record, "xdut.if_rst_n"), vddd / 2, after=pd_fall)
+    if not enable_at < release_at < end:
+        raise MeasureError(f"bias_en at {enable_at * 1e6:.3f} us and the IF release at {release_at * 1e6:.3f} us are out of order")
+    tail = (time >= end - 0.5e-6) & (time <= end)
+    latest = enable_at
+    for name in names:
+        values = column(record, name)
+        final = float(np.mean(values[tail]))
+        if final == 0:
+            raise MeasureError(f"{name} ends at zero, so it has no 1 % band")
+        before = time < release_at - RELEASE_GUARD
+        if abs(values[before][-1] - final) <= 0.01 * abs(final):
+            exit_at = last_exit(time[before], values[before], final, 0.01, enable_at)
+        else:
+            inside = time <= end
+            exit_at = last_exit(time[inside], values[inside], final, 0.01, enable_at)
+        latest = max(latest, exit_at)
+    return latest - enable_at
 
 
 def startup(record, enable, share=0.02):
@@ -185,10 +244,15 @@ def report(figures):
 
 def command_wake(args):
     record = _record(args.dir, args.record)
-    phases = [wake(record, args.vdd, args.vddd, args.pd_fall, phase) for phase in args.phases]
+    windows = wake_windows(record, args.vddd)
+    if len(windows) != args.wakes:
+        raise MeasureError(f"PD falls {len(windows)} times in the record, not {args.wakes}")
+    phases = [wake(record, args.vdd, args.vddd, fall, end) for fall, end in windows]
     worst, margin = worst_wake(phases)
-    report({"wake_us": worst["wake"] * 1e6, "ready_us": worst["ready"] * 1e6, "settle_us": worst["settle"] * 1e6,
-            "final_mv": worst["final"] * 1e3, "ready_margin_ns": margin * 1e9})
+    settle = max(bias_settle(record, args.vddd, fall, end) for fall, end in windows)
+    report({"wake_us": worst["wake"] * 1e6, "ready_us": max(one["ready"] for one in phases) * 1e6,
+            "settle_us": max(one["settle"] for one in phases) * 1e6, "final_mv": worst["final"] * 1e3,
+            "ready_margin_ns": margin * 1e9, "bias_settle_ns": settle * 1e9})
 
 
 def command_startup(args):
@@ -217,10 +281,12 @@ def command_isolation(args):
     start = stop - args.periods / args.frequency
     gates = [tone(time, column(record, name), args.frequency, start, stop) for name in ("lop", "lon")]
     nodes = [tone(time, column(record, name), args.frequency, start, stop) for name in ("ifqp", "ifqn")]
+    window = time >= start
     # Without mismatch the differential leak is zero by symmetry, so its amplitude is floored at 1 fV.
     report({"iso_db": decibels(min(map(abs, gates)) / max(map(abs, nodes))),
             "iso_dm_db": decibels(abs(gates[0] - gates[1]) / max(abs(nodes[0] - nodes[1]), 1e-15)),
-            "vgate_mv": min(map(abs, gates)) * 1e3, "vleak_uv": max(map(abs, nodes)) * 1e6})
+            "vgate_mv": min(map(abs, gates)) * 1e3, "vleak_uv": max(map(abs, nodes)) * 1e6,
+            "phase_err_deg": balance(*gates)["phase_err_deg"], "lom_mv": float(np.mean(column(record, "lom")[window])) * 1e3})
 
 
 def balance(positive, negative):
@@ -255,8 +321,7 @@ def main(argv=None):
 
     one = sub.add_parser("wake")
     one.add_argument("--record", default="wake.txt")
-    one.add_argument("--phases", nargs="+", default=["a", "b"])
-    one.add_argument("--pd-fall", type=float, default=1e-6)
+    one.add_argument("--wakes", type=int, default=2)
     one.add_argument("--vdd", type=float, default=supply)
     one.add_argument("--vddd", type=float, default=digital)
     one.set_defaults(run=command_wake)

@@ -19,11 +19,36 @@ def write_record(path, columns):
     return path
 
 
-def wake_columns(final, release, tau, ready_at, stop, phase="a", vcm=0.6):
+def wake_columns(final, release, tau, ready_at, stop, vcm=0.6):
     time = np.linspace(0, stop, 40001)
     differential = np.where(time > release, final * (1 - np.exp(-(time - release) / tau)), 0.0)
     ready = np.where(time >= ready_at, VDD, 0.0)
-    return time, {f"ifp_{phase}": vcm + differential / 2, f"ifn_{phase}": vcm - differential / 2, f"ready_{phase}": ready}
+    return time, {"ifp": vcm + differential / 2, "ifn": vcm - differential / 2, "ready": ready}
+
+
+def two_wakes(stop, falls, rises, settles, enables, bias_taus):
+    """A record with PD falling at each of falls and rising at each of rises, the IF settling 20 ns after
+    each release, READY at each fall plus 0.875 us, and the bias columns settling as exponentials."""
+    time = np.linspace(0, stop, 80001)
+    pd = np.full_like(time, VDD)
+    differential, ready = np.zeros_like(time), np.zeros_like(time)
+    bias_en, release_n = np.zeros_like(time), np.zeros_like(time)
+    bias = {"xdut.xcore.vcm": np.zeros_like(time), "xdut.xcore.vgb": np.zeros_like(time), "idda": np.zeros_like(time)}
+    finals = {"xdut.xcore.vcm": 0.28, "xdut.xcore.vgb": 0.73, "idda": 1.7e-3}
+    for index, fall in enumerate(falls):
+        rise = rises[index] if index < len(rises) else stop + 1
+        awake = (time >= fall) & (time < rise)
+        pd[awake] = 0.0
+        release = fall + settles[index]
+        release_n[awake & (time >= release)] = VDD
+        differential += np.where(awake & (time > release), 0.2 * (1 - np.exp(-(time - release) / 20e-9)), 0.0)
+        ready[awake & (time >= fall + 0.875e-6)] = VDD
+        enable = fall + enables[index]
+        bias_en[awake & (time >= enable)] = VDD
+        for name, tau in bias_taus[index].items():
+            bias[name] += np.where(awake & (time > enable), finals[name] * (1 - np.exp(-(time - enable) / tau)), 0.0)
+    return {"time": time, "pd": pd, "ifp": 0.6 + differential / 2, "ifn": 0.6 - differential / 2, "ready": ready,
+            "xdut.bias_en": bias_en, "xdut.if_rst_n": release_n} | bias
 
 
 def record_of(time, *parts):
@@ -67,7 +92,7 @@ def test_decibels_refuse_zero():
 def test_wake_of_an_exponential_after_ready(final):
     release, tau, ready_at = PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6
     time, columns = wake_columns(final, release, tau, ready_at, ready_at + 2.2e-6)
-    result = measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+    result = measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, time[-1])
     settle = release + tau * math.log(100) - PD_FALL
     assert result["settle"] == pytest.approx(settle, abs=1e-9)
     assert result["wake"] == pytest.approx(settle, abs=1e-9)
@@ -78,7 +103,7 @@ def test_wake_of_an_exponential_after_ready(final):
 def test_wake_is_ready_when_the_output_settled_first():
     release, tau, ready_at = PD_FALL + 0.6e-6, 10e-9, PD_FALL + 0.875e-6
     time, columns = wake_columns(0.2, release, tau, ready_at, ready_at + 2.2e-6)
-    result = measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+    result = measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, time[-1])
     assert result["wake"] == pytest.approx(0.875e-6, abs=1e-9)
     assert result["ready"] - result["settle"] == pytest.approx(0.875e-6 - 0.6e-6 - 10e-9 * math.log(100), abs=1e-9)
 
@@ -86,34 +111,40 @@ def test_wake_is_ready_when_the_output_settled_first():
 def test_wake_refuses_a_record_cut_before_settling():
     time, columns = wake_columns(0.2, PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6, PD_FALL + 1.2e-6)
     with pytest.raises(MeasureError, match="short of 2 us"):
-        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, time[-1])
+
+
+def test_wake_refuses_a_window_that_ends_early():
+    time, columns = wake_columns(0.2, PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6, 4e-6)
+    with pytest.raises(MeasureError, match="short of 2 us"):
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, 2.5e-6)
 
 
 @pytest.mark.parametrize("level", [0.0, 0.2])
 def test_wake_refuses_a_flat_output(level):
     time, columns = wake_columns(0.2, PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6, 4e-6)
-    columns["ifp_a"] = np.full_like(time, 0.6 + level / 2)
-    columns["ifn_a"] = np.full_like(time, 0.6 - level / 2)
+    columns["ifp"] = np.full_like(time, 0.6 + level / 2)
+    columns["ifn"] = np.full_like(time, 0.6 - level / 2)
     with pytest.raises(MeasureError):
-        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, time[-1])
 
 
 def test_wake_refuses_a_small_final():
     time, columns = wake_columns(0.04, PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6, 4e-6)
     with pytest.raises(MeasureError, match="under 50 mV"):
-        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, time[-1])
 
 
 def test_wake_refuses_a_pin_at_a_rail():
     time, columns = wake_columns(0.2, PD_FALL + 0.6e-6, 60e-9, PD_FALL + 0.875e-6, 4e-6, vcm=0.15)
     with pytest.raises(MeasureError, match="rail"):
-        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, time[-1])
 
 
 def test_wake_refuses_a_ready_that_never_rises():
     time, columns = wake_columns(0.2, PD_FALL + 0.6e-6, 60e-9, 10.0, 4e-6)
     with pytest.raises(MeasureError, match="never rises"):
-        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, "a")
+        measure.wake(record_of(time, columns), VDD, VDD, PD_FALL, time[-1])
 
 
 def test_worst_wake_in_both_orders():
@@ -125,14 +156,58 @@ def test_worst_wake_in_both_orders():
         assert margin == pytest.approx(-80e-9)
 
 
-def test_wake_command_reads_both_phases(tmp_path, capsys):
-    time, first = wake_columns(0.2, PD_FALL + 0.6e-6, 20e-9, PD_FALL + 0.875e-6, 4.2e-6, "a")
-    _, second = wake_columns(0.2, PD_FALL + 0.62e-6, 20e-9, PD_FALL + 0.905e-6, 4.2e-6, "b")
-    write_record(tmp_path / "wake.txt", {"time": time} | first | second)
+def test_wake_windows_follow_pd():
+    columns = two_wakes(7e-6, [1e-6, 4.5e-6], [3.5e-6], [0.6e-6, 0.6e-6], [0.1e-6, 0.1e-6], [{}, {}])
+    windows = measure.wake_windows(record_of(columns.pop("time"), columns), VDD)
+    assert [fall for fall, _ in windows] == pytest.approx([1e-6, 4.5e-6], abs=1e-9)
+    assert [end for _, end in windows] == pytest.approx([3.5e-6, 7e-6], abs=1e-9)
+
+
+def test_bias_settle_of_known_exponentials():
+    taus = {"xdut.xcore.vcm": 10e-9, "xdut.xcore.vgb": 30e-9, "idda": 20e-9}
+    columns = two_wakes(4e-6, [1e-6], [], [0.6e-6], [0.1e-6], [taus])
+    record = record_of(columns.pop("time"), columns)
+    assert measure.bias_settle(record, VDD, 1e-6, 4e-6) == pytest.approx(30e-9 * math.log(100), abs=1e-9)
+
+
+def test_bias_settle_ignores_a_step_at_the_release_but_not_a_late_settling():
+    taus = {"xdut.xcore.vcm": 10e-9, "xdut.xcore.vgb": 30e-9, "idda": 20e-9}
+    columns = two_wakes(4e-6, [1e-6], [], [0.6e-6], [0.1e-6], [taus])
+    record = record_of(columns.pop("time"), columns)
+    spike = (record["time"] > 1.598e-6) & (record["time"] < 1.61e-6)
+    record["idda"] = np.where(spike, 2 * record["idda"], record["idda"])
+    assert measure.bias_settle(record, VDD, 1e-6, 4e-6) == pytest.approx(30e-9 * math.log(100), abs=1e-9)
+    slow = {"xdut.xcore.vcm": 10e-9, "xdut.xcore.vgb": 300e-9, "idda": 20e-9}
+    columns = two_wakes(4e-6, [1e-6], [], [0.6e-6], [0.1e-6], [slow])
+    record = record_of(columns.pop("time"), columns)
+    assert measure.bias_settle(record, VDD, 1e-6, 4e-6) == pytest.approx(300e-9 * math.log(100), abs=10e-9)
+
+
+def test_bias_settle_refuses_a_missing_column():
+    taus = {"xdut.xcore.vcm": 10e-9, "xdut.xcore.vgb": 30e-9, "idda": 20e-9}
+    columns = two_wakes(4e-6, [1e-6], [], [0.6e-6], [0.1e-6], [taus])
+    del columns["idda"]
+    with pytest.raises(MeasureError, match="idda"):
+        measure.bias_settle(record_of(columns.pop("time"), columns), VDD, 1e-6, 4e-6)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_wake_command_takes_the_worse_of_two_wakes(tmp_path, capsys, slow_first):
+    fast = {"xdut.xcore.vcm": 10e-9, "xdut.xcore.vgb": 10e-9, "idda": 10e-9}
+    slow = {"xdut.xcore.vcm": 10e-9, "xdut.xcore.vgb": 40e-9, "idda": 10e-9}
+    settles, taus = ([0.7e-6, 0.6e-6], [slow, fast]) if slow_first else ([0.6e-6, 0.7e-6], [fast, slow])
+    write_record(tmp_path / "wake.txt", two_wakes(8e-6, [1e-6, 5e-6], [4e-6], settles, [0.1e-6, 0.1e-6], taus))
     assert measure.main(["--dir", str(tmp_path), "wake", "--vdd", "1.2", "--vddd", "1.2"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
-    assert float(printed["wake_us"]) == pytest.approx(0.905, abs=1e-3)
-    assert float(printed["ready_margin_ns"]) == pytest.approx(875 - 600 - 20 * math.log(100), abs=1)
+    assert float(printed["ready_us"]) == pytest.approx(0.875, abs=1e-3)
+    assert float(printed["settle_us"]) == pytest.approx(0.7 + 0.02 * math.log(100), abs=1e-3)
+    assert float(printed["ready_margin_ns"]) == pytest.approx(875 - 700 - 20 * math.log(100), abs=1)
+    assert float(printed["bias_settle_ns"]) == pytest.approx(40 * math.log(100), abs=1)
+
+
+def test_wake_command_refuses_a_missing_second_wake(tmp_path):
+    write_record(tmp_path / "wake.txt", two_wakes(4e-6, [1e-6], [], [0.6e-6], [0.1e-6], [{}]))
+    assert measure.main(["--dir", str(tmp_path), "wake", "--vdd", "1.2", "--vddd", "1.2"]) == 2
 
 
 # START-UP
@@ -191,12 +266,27 @@ def test_isolation_takes_smaller_gate_over_larger_node_in_both_orders(tmp_path, 
     time = np.linspace(0, 20e-9, 40001)
     wave = np.sin(2 * np.pi * 5.8e9 * time)
     for gates, nodes in (((0.5, 0.45), (5e-3, 8e-3)), ((0.45, 0.5), (8e-3, 5e-3))):
-        columns = {"time": time, "lop": 0.7 + gates[0] * wave, "lon": 0.7 - gates[1] * wave, "ifqp": 0.28 + nodes[0] * wave, "ifqn": 0.28 + nodes[1] * wave}
+        columns = {"time": time, "lop": 0.7 + gates[0] * wave, "lon": 0.7 - gates[1] * wave, "ifqp": 0.28 + nodes[0] * wave,
+                   "ifqn": 0.28 + nodes[1] * wave, "lom": np.full_like(time, 1.5e-3)}
         write_record(tmp_path / "isolation.txt", columns)
         assert measure.main(["--dir", str(tmp_path), "isolation"]) == 0
         printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
         assert float(printed["iso_db"]) == pytest.approx(20 * math.log10(0.45 / 8e-3), abs=0.01)
         assert float(printed["iso_dm_db"]) == pytest.approx(20 * math.log10(0.95 / 3e-3), abs=0.01)
+        assert float(printed["lom_mv"]) == pytest.approx(1.5, abs=1e-6)
+
+
+def test_isolation_prints_the_gate_phase_error_with_its_sign(tmp_path, capsys):
+    time = np.linspace(0, 20e-9, 40001)
+    for lag in (2.0, -2.0):
+        lop = 0.7 + 0.5 * np.sin(2 * np.pi * 5.8e9 * time)
+        lon = 0.7 - 0.5 * np.sin(2 * np.pi * 5.8e9 * time - math.radians(lag))
+        leak = 1e-3 * np.sin(2 * np.pi * 5.8e9 * time)
+        write_record(tmp_path / "isolation.txt", {"time": time, "lop": lop, "lon": lon, "ifqp": 0.28 + leak, "ifqn": 0.28 - leak,
+                                                   "lom": np.zeros_like(time)})
+        assert measure.main(["--dir", str(tmp_path), "isolation"]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+        assert float(printed["phase_err_deg"]) == pytest.approx(lag, abs=0.01)
 
 
 # BALUN BALANCE
