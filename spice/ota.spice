@@ -54,13 +54,4 @@ xmoff_dump dump disable VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.1
 xmoff_stagep stagep disable VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmoff_stagen stagen disable VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* WIRE LOAD ESTIMATE
-cwstagep stagep VSS 10f
-cwstagen stagen VSS 10f
-cwoutp OUTP VSS 15f
-cwoutn OUTN VSS 15f
-cwtail tail VSS 10f
-cwsense sense VSS 5f
-cwcmfb_gate cmfb_gate VSS 5f
-cwibias IBIAS VSS 10f
 .ends ota

@@ -9,12 +9,4 @@ xm2 IFQN LON RFP VSS sg13_lv_nmos w=36u l=0.13u ng=18 ad=6.1p as=6.8p pd=10u ps=
 xm3 IFQN LOP RFN VSS sg13_lv_nmos w=36u l=0.13u ng=18 ad=6.1p as=6.8p pd=10u ps=12u
 xm4 IFQP LON RFN VSS sg13_lv_nmos w=36u l=0.13u ng=18 ad=6.1p as=6.8p pd=10u ps=12u
 
-* WIRE LOAD ESTIMATE
-* Cross-coupled ring about 40 um a side on Metal2 and Metal3, about 0.1 fF/um to substrate
-cwlop LOP VSS 6f
-cwlon LON VSS 6f
-cwrfp RFP VSS 4f
-cwrfn RFN VSS 4f
-cwifp IFQP VSS 4f
-cwifn IFQN VSS 4f
 .ends quad
