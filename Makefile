@@ -1,8 +1,11 @@
 CORNER ?= tt
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := quad trim_bank ota
 
-.PHONY: all deps build typ wake test signoff clean
+.PHONY: all deps build layout extract typ wake trim-sweep crossings seeds test signoff clean
 
 all: build
 
@@ -12,7 +15,18 @@ include rtl/seq.mk
 deps:
 	bash scripts/install.sh
 
-build: seq-vvp seq-netlist
+build: seq-vvp seq-netlist layout extract
+
+# LAYOUT
+# Magic writes rppd without EXTBlock, which fix_gds.py adds to the GDS
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl
+	$(PYTHON_EXE) layout/fix_gds.py build/layout/ota.gds
+
+# Magic's netlist has one device a finger; the macro benches take the fingers merged
+extract: layout
+	set -e; for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell; \
+	  $(PYTHON) -m macdor.fingers build/extracted/$$cell.spice build/extracted/$$cell.merged.spice; done
 
 # SIMULATION
 typ: deps build
@@ -20,6 +34,22 @@ typ: deps build
 
 wake: deps build
 	signoff sim signoff/macdor.toml wake --corner $(CORNER)
+
+# The code of the largest single-ended isolation at tt without mismatch, written to bench/trim_code.sp
+trim-sweep: deps build
+	$(PYTHON) scripts/trim_sweep.py
+
+# RUNS OUTSIDE CI
+# Each block's shortest bench at the crossings of the specification's ranges, and 300 seeds of isolation
+CROSSINGS := ff_hot_low ss_bcs ff_wcs ss_hot_low
+CROSSING_BENCHES := startup lobias balun quad trim_step loop seq_cosim wake powerdown
+
+crossings: deps build
+	bash scripts/runs.sh bench/crossings.toml build/runs/crossings.log "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+	bash scripts/runs.sh bench/crossings.toml build/runs/supplies_apart.log supplies_apart "powerdown wake"
+
+seeds: deps build
+	bash scripts/runs.sh signoff/macdor.toml build/runs/seeds.log tt isolation --samples 300
 
 # TESTS
 test: deps build
