@@ -9,16 +9,18 @@ xmi2n ena enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u
 xmi2p ena enb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * BETA MULTIPLIER
-* K = 4 and Rs 12.7 kohm set gm = 1/Rs on the 2u/2u unit, 10 uA a branch at tt (6 uA at ss, 16 uA at ff).
-* L = 2u on both mirrors for copy accuracy; the 8u/2u pMOS keep |Vgs| near 0.6 V, which leaves 0.24 V across the VGB source at ss.
-xmn1 ng ng VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmn2a pg ng ns VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmn2b pg ng ns VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmn2c pg ng ns VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmn2d pg ng ns VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* K = 4 and Rs 12.7 kohm set gm = 1/Rs on the 1u/1u unit, 10 uA a branch at tt (6 uA at ss, 16 uA at ff).
+* L = 1u on both mirrors. With L = 2u the gate area of pg and ng held the loop's settling near 40 ns
+* a time constant, so the bias took 225 ns to reach 1 % at ss; at 1u it starts in 50 ns. The 4u/1u pMOS
+* keep |Vgs| near 0.6 V, which leaves 0.24 V across the VGB source at ss.
+xmn1 ng ng VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmn2a pg ng ns VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmn2b pg ng ns VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmn2c pg ng ns VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmn2d pg ng ns VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xrs ns VSS VSS rppd w=1u l=48u b=0
-xmp1 ng pg VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u
-xmp2 pg pg VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xmp1 ng pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmp2 pg pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * START-UP
 * A 10u long pMOS lifts kick with about 1 uA; xms2 pulls it down as soon as ng rises
@@ -28,13 +30,13 @@ xms3 pg kick VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.
 
 * IBIAS OUTPUT
 * Unit copy of the diode, sinks 10 uA from the OTA's pMOS diode
-xmo1 IBIAS ng VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmo1 IBIAS ng VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * VCM
 * The 12u/4u diode sits where the threshold's fall with temperature cancels the rise of the
 * constant-gm overdrive, so vz holds near 0.36 V at every corner; VCM is a resistor ratio of it
-xmp3a vz pg VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u
-xmp3b vz pg VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xmp3a vz pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmp3b vz pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmz vz vz VSS VSS sg13_lv_nmos w=12u l=4u ng=1 ad=3.6p as=3.6p pd=24.6u ps=24.6u
 xrd1 vz VCM VSS rppd w=0.5u l=28u b=0
 xrd2 VCM VSS VSS rppd w=0.5u l=106u b=0
@@ -43,10 +45,10 @@ xrd2 VCM VSS VSS rppd w=0.5u l=106u b=0
 * Low-density replica of a quad switch with its source at a copy of VCM, so VGB - VCM tracks the
 * switch threshold. The four 16u/4u diodes of vcmr sit near VCM and take the replica current, so VCM
 * carries none. Four units (40 uA) keep Rout under 3.6 kohm, 36 ns into 10 pF of lo_bias returns.
-xmp4a VGB pg VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u
-xmp4b VGB pg VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u
-xmp4c VGB pg VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u
-xmp4d VGB pg VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xmp4a VGB pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmp4b VGB pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmp4c VGB pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmp4d VGB pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmg VGB VGB vcmr VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3p as=4.5p pd=23u ps=34u
 xmr1 vcmr vcmr VSS VSS sg13_lv_nmos w=16u l=4u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 xmr2 vcmr vcmr VSS VSS sg13_lv_nmos w=16u l=4u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u
