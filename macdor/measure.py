@@ -304,6 +304,18 @@ def command_balance(args):
     report(balance(positive, negative))
 
 
+def command_trim_step(args):
+    """Balun phase error over whole LO periods before the first TRIM step and after the return step."""
+    record = _record(args.dir, args.record)
+    time = column(record, "time")
+    span = args.periods / args.frequency
+    phases = []
+    for stop in (args.before, args.after):
+        gates = [tone(time, column(record, name), args.frequency, stop - span, stop) for name in ("lop", "lon")]
+        phases.append(balance(*gates)["phase_err_deg"])
+    report({"phase_before_deg": phases[0], "phase_after_deg": phases[1], "phase_return_deg": abs(phases[1] - phases[0])})
+
+
 def command_larger(args):
     text = (Path(args.dir) / args.log).read_text(errors="replace") if (Path(args.dir) / args.log).is_file() else None
     if text is None:
@@ -351,6 +363,14 @@ def main(argv=None):
     one.add_argument("--frequency", type=float, default=5.8e9)
     one.add_argument("--periods", type=int, default=10)
     one.set_defaults(run=command_balance)
+
+    one = sub.add_parser("trim_step")
+    one.add_argument("--record", default="trim_step.txt")
+    one.add_argument("--frequency", type=float, default=5.8e9)
+    one.add_argument("--periods", type=int, default=58)
+    one.add_argument("--before", type=float, default=30e-9, help="end of the window before the first step")
+    one.add_argument("--after", type=float, default=230e-9, help="end of the window after the return step")
+    one.set_defaults(run=command_trim_step)
 
     one = sub.add_parser("larger")
     one.add_argument("--log", default="run.log")

@@ -289,6 +289,29 @@ def test_isolation_prints_the_gate_phase_error_with_its_sign(tmp_path, capsys):
         assert float(printed["phase_err_deg"]) == pytest.approx(lag, abs=0.01)
 
 
+# TRIM STEP
+
+@pytest.mark.parametrize("drift", [0.3, -0.3])
+def test_trim_step_gives_the_phase_change_between_windows(tmp_path, capsys, drift):
+    time = np.linspace(0, 230e-9, 230001)
+    shift = np.where(time > 130e-9, math.radians(drift), 0.0)
+    lop = 0.7 + 0.5 * np.sin(2 * np.pi * 5.8e9 * time)
+    lon = 0.7 - 0.5 * np.sin(2 * np.pi * 5.8e9 * time - math.radians(1.0) - shift)
+    write_record(tmp_path / "trim_step.txt", {"time": time, "lop": lop, "lon": lon, "lom": np.zeros_like(time)})
+    assert measure.main(["--dir", str(tmp_path), "trim_step"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["phase_before_deg"]) == pytest.approx(1.0, abs=0.01)
+    assert float(printed["phase_after_deg"]) == pytest.approx(1.0 + drift, abs=0.01)
+    assert float(printed["phase_return_deg"]) == pytest.approx(0.3, abs=0.01)
+
+
+def test_trim_step_refuses_a_short_record(tmp_path):
+    time = np.linspace(0, 200e-9, 20001)
+    wave = np.sin(2 * np.pi * 5.8e9 * time)
+    write_record(tmp_path / "trim_step.txt", {"time": time, "lop": wave, "lon": -wave, "lom": np.zeros_like(time)})
+    assert measure.main(["--dir", str(tmp_path), "trim_step"]) == 2
+
+
 # BALUN BALANCE
 
 def test_balance_of_known_gate_tones(tmp_path, capsys):
