@@ -5,7 +5,7 @@ MACDOR supply: core active with the LO running, sequencer cells clocked in their
 .include trim_code.sp
 
 * STEP CONTROL
-* As in the macro bench, reltol 1e-3 lets the 8 ps ceiling set the step while the LO runs
+* As in the macro bench, reltol 1e-3 nearly triples the LO-rate step; the mean current needs no step ceiling
 .option reltol=1e-3
 
 * SUPPLIES
@@ -48,7 +48,7 @@ cready ready 0 5f
 
 .control
 save i(vdda) i(vddd) v(ready) v(vddd)
-tran 8p 1.3u 0 8p
+tran 1n 1.3u
 rusage time totiter traniter tranpoints tranaccept tranrej
 let threshold = v(vddd)[0]/2
 meas tran ready_at when v(ready)=$&threshold rise=1
