@@ -7,8 +7,7 @@ MACDOR macro: wake from power-down, then RF at LO plus 10 MHz to the IF
 
 * STEP CONTROL
 * With the LO running, reltol 1e-4 held the step near 1.9 ps by truncation error with 30 % of steps
-* rejected; 1e-3 nearly triples the step. No maximum step is set, since one would hold the LO-free
-* wake-up at that step too. The gain agrees with a run at reltol 1e-4 within 0.1 dB.
+* rejected. At 1e-3 with a 4 ps ceiling the gain agrees with a run at 1e-4 within 0.1 dB (doc/costs.rst).
 .option reltol=1e-3
 
 * SUPPLIES
@@ -24,11 +23,11 @@ rclk clks clk 100
 vhold hold 0 0
 
 * LO AND RF
-* Both start at 410 ns, 160 ns before READY, as a duty-cycled radar starts them with the chirp.
+* Both start at 290 ns, 155 ns before READY, as a duty-cycled radar starts them with the chirp.
 * LO is 0 dBm from 50 ohm; RF is -40 dBm from a floating 100 ohm source, 8.94 mV peak EMF
-vlo los 0 sin(0 0.6325 5.8g 410n)
+vlo los 0 sin(0 0.6325 5.8g 290n)
 rlo los lo 50
-vrf rfsp rfsn sin(0 8.944m 5.81g 410n)
+vrf rfsp rfsn sin(0 8.944m 5.81g 290n)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 
@@ -41,7 +40,7 @@ rif ifp ifn 20k
 
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(ready)
-tran 1n 0.77u 0.52u
+tran 1n 0.62u 0.4u 4p
 rusage time totiter traniter tranpoints tranaccept tranrej
 set wr_singlescale
 set wr_vecnames

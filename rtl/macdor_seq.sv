@@ -1,7 +1,7 @@
 // Wake-up sequencer that brings the MACDOR bias and IF stage out of power-down.
 `timescale 1ns / 1ps
 module macdor_seq #(
-    parameter int N_BIAS   = 13,
+    parameter int N_BIAS   = 9,
     parameter int N_SETTLE = 2
 ) (
     input  logic clk,

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module macdor_seq_tb;
 
-  localparam int N_BIAS = 13;
+  localparam int N_BIAS = 9;
   localparam int N_SETTLE = 2;
   localparam real PERIOD = 31.25;
   localparam int BIAS_EDGE = 3;  // synchroniser plus the state register
