@@ -18,16 +18,17 @@ vrstn if_rst_n 0 {vddd}
 vhold hold 0 0
 
 * SEQUENCER
-* PD falls at 0, so the cells reach READY near 0.53 us; VDDD is averaged over 16 clocks after 0.6 us
+* PD falls at 0, so the cells reach READY near 0.47 us; VDDD is averaged over 8 clocks after 0.5 us
 vpd pds 0 pwl(0 {vddd} 100p 0)
 rpd pds pd 100
 vclk clks 0 pulse(0 {vddd} 7n 100p 100p 15.525n 31.25n)
 rclk clks clk 100
 
 * LO
-* Starts at 1.1 us, after the sequencer's window, so that only 200 ns need LO-rate steps.
+* Starts at 0.75 us, after the sequencer's window, and VDDA is averaged over 116 LO periods from
+* 40 ns later, so that only 60 ns need LO-rate steps with about 500 kit-cell devices in the deck.
 * The two supplies feed separate circuits, so their windows need not coincide.
-vlo los 0 sin(0 0.6325 5.8g 1.1u)
+vlo los 0 sin(0 0.6325 5.8g 0.75u)
 rlo los lo 50
 
 * RF IDLE
@@ -48,12 +49,12 @@ cready ready 0 5f
 
 .control
 save i(vdda) i(vddd) v(ready) v(vddd)
-tran 1n 1.3u
+tran 1n 0.81u
 rusage time totiter traniter tranpoints tranaccept tranrej
 let threshold = v(vddd)[0]/2
 meas tran ready_at when v(ready)=$&threshold rise=1
-meas tran id avg i(vddd) from=0.6u to=1.1u
-meas tran ia avg i(vdda) from=1.2u to=1.3u
+meas tran id avg i(vddd) from=0.5u to=0.75u
+meas tran ia avg i(vdda) from=0.79u to=0.81u
 let idda_ma = -ia*1e3
 let iddd_ma = -id*1e3
 let idd_ma = idda_ma + iddd_ma

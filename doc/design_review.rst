@@ -7,7 +7,8 @@ start-up at the worst corner, the logic's sequences and the cost of the
 longest run. Each finding below comes with its failing case, and the plan was
 fixed before the circuits were sized. A second reading of the plan later
 added S1 and S2. The last column says what covers each finding today, and
-"not yet run" where that part comes later.
+"not yet run" where that part comes later. The review of the first cut and of
+the revised plan follow in their own tables.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +51,8 @@ added S1 and S2. The last column says what covers each finding today, and
      - blocks the trim choice
      - iso_db is taken single-ended; the differential figure is printed beside
        it.
-     - isolation bench prints iso_db and iso_dm_db; trim sweep not yet run
+     - isolation bench prints iso_db and iso_dm_db; make trim-sweep records
+       both for the 16 codes (doc/trim.rst)
    * - R5
      - cap_cmim moves by 10 % at wcs and bcs while the inductors stay, moving
        the balun centre to about 5.53 and 6.11 GHz.
@@ -71,8 +73,9 @@ added S1 and S2. The last column says what covers each finding today, and
        and settled over milliseconds.
      - blocks the trim
      - LOM DC biased through at least 50 kohm of rppd.
-     - balun bench prints V(LOM); the trim sweep and code-step transient are
-       not yet run
+     - make trim-sweep prints V(LOM) and the balun phase for the 16 codes; the
+       trim_step bench and its row trim_return hold the phase after TRIM steps
+       0000, 1111, 0000 within 0.1 degree in 100 ns at every corner
    * - R8
      - "Within 1 % of final" judged against the last sample of a short record
        passes a late or stuck output.
@@ -94,17 +97,20 @@ added S1 and S2. The last column says what covers each finding today, and
        enable into a VDDA inverter leaks through its pMOS.
      - costs powerdown margin
      - Every sequencer output into VDDA circuits is low in power-down.
-     - powerdown at ff with VDDD at 1.08 V, not yet run
+     - powerdown and wake at ff, 85 C, VDDA 1.32 V, VDDD 1.08 V (make
+       crossings, doc/crossings.rst)
    * - R11
      - The worst of 30 mismatch draws lands 7 to 11 dB below the median.
      - costs margin
      - Isolation and IIP2 budgeted as the worst of 10 seeds at tt.
-     - 300-seed run of isolation and model_iip2, not yet run
+     - 300-seed run of isolation at tt (make seeds, doc/trim.rst); model_iip2
+       is not built yet
    * - R12
      - The crossing of fast and hot at low supply was never run.
      - procedural
      - Crossings follow the specification.
-     - each block's shortest bench at the crossings, not yet run
+     - each block's shortest bench at the crossings (make crossings,
+       doc/crossings.rst)
    * - R13
      - The sequencer under d_cosim draws no simulated current, so the macro
        bench omits the registers from the supply figure.
@@ -119,7 +125,7 @@ added S1 and S2. The last column says what covers each finding today, and
      - false pass of wake
      - The wake bench prints ready_margin_ns, READY time less the last exit
        from the 1 % band, the smaller of the two clock phases, and a row of
-       the project's own configuration holds it at 0 or more.
+       the project's own configuration holds it at 60 ns or more (see C2).
      - row wake_valid_at_ready; measurement test with the output settling
        after READY
    * - S2
@@ -127,4 +133,105 @@ added S1 and S2. The last column says what covers each finding today, and
        code of largest LO leakage, since a larger iso_db is better.
      - wrong trim code
      - The trim code is chosen at the maximum of iso_db.
-     - trim sweep, not built yet (listed as open)
+     - make trim-sweep chooses code 8 at 70.4 dB (doc/trim.rst); its test
+       checks the pick in both orders
+
+Review of the first cut
+-----------------------
+
+The first cut was read as at a design review, with the logs of one whole
+sign-off run from a clean clone on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The run took 47 minutes and 255 CPU minutes on 8 cores, over two hours
+       on 2 cores. The wake and powerdown decks held two sequencers as kit
+       cells, and the macro deck ran its LO through the whole wake-up.
+     - blocks landing on 2 cores
+     - One macro a deck with the sequencer in d_cosim; the macro's LO and RF
+       start 155 ns before READY; reltol 1e-3 with a 4 ps ceiling in the
+       macro deck; no step ceiling in the supply deck.
+     - CPU time of every bench at its slowest corner, doc/costs.rst and the
+       README
+   * - C2
+     - READY rose at 0.867 us, 13 % under the 1 us row, with the IF valid
+       270 ns earlier.
+     - costs margin on the main row
+     - bias_en follows PD; N_BIAS 9 and N_SETTLE 2 from the extracted core;
+       READY at 0.470 us.
+     - rows ready_time, bias_settle and wake_valid_at_ready (60 ns) at every
+       corner on the extracted core
+   * - C3
+     - HOLD pulled the gate returns to the rails against VGB, 0.17 mA, and
+       moved VGB.
+     - costs test-mode current
+     - HOLD opens the VGB feed and ties the far end of each return to its
+       rail.
+     - rows hold_current, hold_vgb_shift, gate_return_p and gate_return_n
+       (lobias bench with the real bias) at every corner
+   * - C4
+     - The plan's cost table was wrong by 3 to 10 times.
+     - procedural
+     - Measured costs replace the estimates.
+     - doc/costs.rst
+   * - C5
+     - The OTA draws 0.98, 1.70 and 2.69 mA at ss, tt and ff, so a datasheet
+       of tt alone hides the ff current.
+     - cosmetic
+     - The supply bench runs at every corner; its row stays at tt.
+     - stretch row supply_current_corners, printed at every corner
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The count rule and the 0.6 us target did not fit, and the start-up
+       bench measures the bias block alone.
+     - costs wake margin
+     - The wake bench prints bias_settle_ns (bias_en to VCM, VGB and the VDDA
+       current within 1 %); the bias mirrors now settle in 128 ns at ss;
+       9 bias clocks (281 ns) hold twice that.
+     - row bias_settle (at most 140 ns) and ready_time at every corner,
+       extracted core
+   * - D2
+     - A late LO alone could not bring the macro deck within budget.
+     - blocks the CPU budget
+     - RF and LO start late; reltol 1e-3 with a 4 ps ceiling, checked against
+       a run at reltol 1e-4.
+     - macro CPU time, doc/costs.rst
+   * - D3
+     - The budgets sat below the measured costs.
+     - blocks the CPU budget
+     - Sequencer in d_cosim in the wake and powerdown decks; faults aimed at
+       short benches.
+     - the sign-off log's CPU times, doc/costs.rst
+   * - D4
+     - HOLD could change while READY was low.
+     - costs gain after a mode change
+     - HOLD changes only while PD is high.
+     - the pin table; the wake and powerdown benches change HOLD only in
+       power-down
+   * - D5
+     - The HOLD limits had no figure.
+     - lets C3 recur
+     - A lobias bench with the real bias block prints the current and the
+       VGB shift that HOLD adds.
+     - rows hold_current and hold_vgb_shift; planted fault
+       lo_bias_feed_polarity

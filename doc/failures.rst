@@ -75,3 +75,58 @@ Sequencer and benches
 - ngspice reads ``<`` and ``>`` in a control block as redirections, and does
   not expand ``{param}`` there. Measures use ``abs()`` and node values
   instead.
+
+Corners and the drawn core
+--------------------------
+
+Each failure below was met while the review's repairs were made and the core
+was drawn, in development runs of the named bench with ``signoff sim`` on the
+schematic or the extracted core, as stated.
+
+- The whole sign-off run took 255 CPU minutes. The wake and powerdown decks
+  each held two sequencers as kit cells at transistor level, about 400 PSP
+  devices a copy against about 100 in the core, and the macro deck ran its LO
+  through the whole wake-up. Each deck now holds one macro with the sequencer
+  in d_cosim, and the wake bench takes its two clock phases as two wake-ups
+  in one record. The wake bench now takes 17 to 18 CPU seconds a corner.
+- The first macro deck with a late LO still took 3.6 CPU minutes at tt. Its
+  8 ps maximum step held the LO-free wake-up at 8 ps too, 142,000 points in
+  all. With reltol 1e-3 and no ceiling the step follows the truncation error,
+  but the gain then differed by 0.15 dB from a run at reltol 1e-4. The deck
+  now sets a 4 ps ceiling over a record that starts 155 ns before READY; the
+  checks of that choice are in doc/costs.rst.
+- The supply bench ran over 5 CPU minutes at tt with the same 8 ps ceiling
+  over 1.3 us of kit cells at transistor level. It now sets no ceiling, and
+  the sequencer and the LO are averaged in separate windows.
+- In HOLD the lo_bias switches pushed 0.17 mA from the rails through both
+  return resistors into VGB. HOLD now opens the feed from VGB and ties the far
+  end of each return resistor to its rail. The first feed switch (4u pMOS)
+  made the return time 23 ns at ss against 20 ns. The pass pMOS is now 24u and
+  the return resistor 2.9 kohm, which gives 13.6, 17.7 and 10.8 ns at tt, ss
+  and ff (lobias bench).
+- The bias took 225 ns at ss to bring VCM, VGB and the VDDA current within
+  1 % of final (wake bench, bias_settle_ns). The start-up kick drove the
+  reference current to 3.3 times its final value, and the loop then settled
+  with a time constant near 40 ns, set by the gate area of the L = 2u
+  mirrors. With L = 1u mirrors it settles in 128 ns at ss, and the reference
+  starts in 49 ns (startup bench). A weaker kick alone traded ss for ff.
+- The first bias settling measurement read 344 ns at every corner, the time
+  of the IF release, because the release switches move the VDDA current for
+  a few nanoseconds before their enable crosses mid-supply. The band is now
+  judged up to 5 ns before the release.
+- After TRIM stepped 0000, 1111, 0000 the balun phase was still 2.79 degrees
+  off 100 ns after the return step (trim_step bench, tt). The minimum-size
+  inverter pMOS (0.3u/0.5u) lifted up to 3.9 pF of control-node capacitor back
+  to VDDA over hundreds of nanoseconds. The LOM bias resistor was suspected
+  first, but 50 kohm in place of 63 kohm gave 2.84 degrees. A 1u/0.13u pMOS
+  brings the phase back within 0.005 degree at every corner.
+- Magic extracts one device a finger, 716 in all for the three drawn blocks,
+  so each bench would evaluate about seven times as many devices. The kit's
+  model also divides a device's outer fringe capacitance by its finger count,
+  so a finger-by-finger netlist carries that fringe once a finger: the quad's
+  gate load was 111 fF a side against 84 fF with the fingers merged (quad
+  bench, tt). The benches now take the extraction with parallel fingers
+  merged into one device of the same total width and finger count.
+- Two ``signoff sim`` runs of one bench at two corners started together
+  emptied each other's run folder. Concurrent runs now use separate
+  configuration names.

@@ -9,12 +9,3 @@ cwbias BIAS_EN VSS 15f
 cwrstn IF_RST_N VSS 15f
 .ends macdor
 
-* The same macro with the sequencer's kit-cell netlist, for benches that hold two macros
-.subckt macdor_cells RFP RFN LO IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 HOLD PD CLK READY VDDA VDDD VSS
-xcore RFP RFN LO IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 HOLD BIAS_EN IF_RST_N VDDA VSS core
-xseq PD CLK BIAS_EN IF_RST_N READY VDDD VSS seq_cells
-
-* WIRE LOAD ESTIMATE
-cwbias BIAS_EN VSS 15f
-cwrstn IF_RST_N VSS 15f
-.ends macdor_cells

@@ -21,13 +21,3 @@ xbuf_rstn IF_RST_N rst_n_a VDDD VSS sg13g2_buf_2
 xbuf_ready READY ready_a VDDD VSS sg13g2_buf_2
 .ends seq
 
-* macdor_seq as its synthesised kit-cell netlist at transistor level, for benches with no LO.
-* Icarus runs once in a process, so a deck with two macros uses this one.
-.subckt seq_cells PD CLK BIAS_EN IF_RST_N READY VDDD VSS
-xlogic CLK PD bias_en_a rst_n_a ready_a VDDD VSS macdor_seq_cells
-
-* OUTPUT BUFFERS
-xbuf_bias BIAS_EN bias_en_a VDDD VSS sg13g2_buf_2
-xbuf_rstn IF_RST_N rst_n_a VDDD VSS sg13g2_buf_2
-xbuf_ready READY ready_a VDDD VSS sg13g2_buf_2
-.ends seq_cells

@@ -1,0 +1,61 @@
+Simulation cost
+===============
+
+The sign-off run must fit CI's 120 minutes on a machine with two cores, with
+the extracted core and the planted faults. The first cut took 255 CPU
+minutes, so every deck was measured before it was changed, with ngspice's
+rusage (time points, rejected points, iterations).
+
+Where the time went
+-------------------
+
+- The wake and powerdown decks each held two sequencers as kit cells at
+  transistor level, about 400 PSP devices a copy. They now hold one macro
+  with the sequencer in Icarus through d_cosim, and take the two clock
+  phases, or HOLD low and high, as two halves of one record.
+- The macro deck ran its LO from time zero. Its LO and RF now start 155 ns
+  before READY, which is as late as the specification's radar allows.
+- With the LO running, reltol 1e-4 held the step near 1.9 ps by truncation
+  error, with 30 % of the points rejected. A fixed maximum step costs as
+  much in the LO-free wake-up as under the LO, because ngspice applies it to
+  the whole run.
+- The supply deck holds the sequencer's kit cells, and each of its points
+  costs about 14 ms against 1.6 ms for the core alone. Its LO now runs for
+  60 ns and no step ceiling is set.
+- Magic extracts one device a finger, 716 for the three drawn blocks. The
+  benches take the extraction with parallel fingers merged, 67 devices.
+
+Step control of the macro deck
+------------------------------
+
+The macro deck runs at reltol 1e-3 with a 4 ps ceiling over a record that
+starts 155 ns before READY. Each choice was checked once at tt, on the
+schematic core with 13 bias clocks, against a run at a tenth of the
+tolerance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck setting
+     - gain_db at tt
+     - CPU minutes
+   * - reltol 1e-4, no ceiling (reference)
+     - 24.318
+     - 7.8
+   * - reltol 1e-3, no ceiling
+     - 24.168 (0.150 dB off, refused)
+     - 2.9
+   * - reltol 1e-3, 4 ps ceiling
+     - 24.236 (0.082 dB off)
+     - 4.3
+
+The chosen setting was checked again on the extracted core with nine bias
+clocks: the sign-off run gave 23.650 dB at tt, and the same deck at reltol
+1e-4 gave 23.744 dB, 0.094 dB apart, in 10.1 CPU minutes against 4.9. The
+margin to the 0.1 dB rule is small, so a change of the macro's circuit or
+record window wants this check again.
+
+Budget
+------
+
+BUDGET

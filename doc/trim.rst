@@ -1,0 +1,114 @@
+Phase trim
+==========
+
+The trim code is chosen once, at tt without mismatch, at the largest
+single-ended isolation (iso_db), which is the least LO at the ring's IF
+nodes. It is held at every corner and seed by bench/trim_code.sp, which
+the sweep writes.
+
+Sweep
+-----
+
+``make trim-sweep`` runs the isolation bench on the extracted core at tt
+with no mismatch for each of the 16 codes and writes doc/trim_sweep.csv and
+doc/trim_sweep.png. The run recorded here chose code 8.
+
+.. image:: trim_sweep.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - iso_db (dB)
+     - iso_dm_db (dB)
+     - Balun phase error (deg)
+     - V(LOM) (mV)
+   * - 0
+     - 60.45
+     - 82.97
+     - 4.83
+     - 0.26
+   * - 4
+     - 65.48
+     - 82.96
+     - 2.69
+     - 0.18
+   * - 7
+     - 69.99
+     - 82.96
+     - 1.11
+     - 0.12
+   * - 8
+     - 70.42
+     - 82.95
+     - 0.58
+     - 0.11
+   * - 9
+     - 69.70
+     - 82.95
+     - 0.07
+     - 0.09
+   * - 12
+     - 65.02
+     - 82.94
+     - -1.47
+     - 0.03
+   * - 15
+     - 61.17
+     - 82.93
+     - -2.98
+     - -0.02
+
+The phase falls in 15 monotonic steps of 0.51 to 0.54 degree, 7.8 degrees in
+all, against the 8 degrees planned for the bank. The extracted LOM wiring
+adds about 48 fF of fixed capacitance, which the schematic's 12 fF estimate
+did not hold, and that shortens the range. The single-ended peak sits one
+code below the zero of the phase error, because the gate amplitudes are not
+equal either. The differential figure stays near 83 dB at every code: with
+no mismatch the only differential leak is the layout's own asymmetry (RFP
+runs in the quad's outer columns and RFN in its inner ones), which the trim
+does not reach.
+
+Code steps
+----------
+
+The trim_step bench steps every TRIM bit from 0 to 1 at 30 ns and back at
+130 ns with the LO running, and compares the balun phase over the 10 ns
+before the first step with the 10 ns ending 100 ns after the return. The row
+trim_return holds the difference at 0.1 degree at every corner in CI. In a
+development run (``signoff sim signoff/macdor.toml trim_step``) it was 0.0016,
+0.0005 and 0.0049 degree at tt, ss and ff, extracted trim bank.
+
+Seeds
+-----
+
+``make seeds`` runs the isolation bench on the extracted core at tt with
+code 8 for 300 fixed mismatch seeds, 113 CPU minutes on 8 cores. The worst
+of the ten seeds that CI runs is the worst of one group of ten, and the
+spread of those groups shows how far the CI figure can sit from the whole
+population.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - iso_db (dB)
+   * - Median of 300 seeds
+     - 70.1
+   * - Worst of 300 seeds (seed 244)
+     - 65.7
+   * - Best of 300 seeds
+     - 75.5
+   * - Worst of each group of ten, median of the 30 groups
+     - 67.4
+   * - Worst of each group of ten, from least to greatest
+     - 65.7 to 69.0
+   * - Worst of seeds 1 to 10, as in CI
+     - 69.0
+
+The worst draw sits 4.4 dB under the median, less than the 7 to 11 dB that
+the plan allowed. The median with mismatch (70.1 dB) is close to the figure
+without it (70.4 dB), so at the chosen code the leak that the trim leaves
+behind outweighs what the mismatch adds. Every seed keeps more
+than 30 dB over the 35 dB row at tt. The 300 seeds of model_iip2 wait for
+the model.

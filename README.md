@@ -14,31 +14,59 @@ MACDOR is a duty-cycled 5.8 GHz direct-conversion downconverter macro for the re
 
 ## Results
 
-Every figure below is from the schematic, with the sequencer in Icarus through d_cosim (macro) or as its kit-cell netlist at transistor level (wake, powerdown, supply). None is from an extracted layout yet, since the core is not drawn. The run was `signoff run signoff/macdor.toml`, as CI runs it, at tt (tt, 1.2 V, 27 C), ss (ss, 1.08 V, -40 C, wcs passives) and ff (ff, 1.32 V, 85 C, bcs passives), and the worst value is given with its corner. The trim code is tied at 1000.
+The figures below come from one `signoff run signoff/macdor.toml` on this machine, as CI runs it, at tt (tt, 1.2 V, 27 C), ss (ss, 1.08 V, -40 C, wcs passives) and ff (ff, 1.32 V, 85 C, bcs passives), with the worst value and its corner. The quad, the trim bank and the OTA with its CMFB are simulated from their extracted layouts (capacitance only, parallel fingers merged); the balun, lo_bias, bias, the TIA's passives and the kit buffers are schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its table. The sequencer runs in Icarus through d_cosim, except in the supply bench, which holds its kit-cell netlist at transistor level. The trim code is 8, chosen by `make trim-sweep` (doc/trim.rst).
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
-| conversion gain, RF pins to IF pins, RF at LO + 10 MHz | >= 10 dB | 24.0 dB | 22.9 dB (ff) | macro |
-| wake-up, PD falling to READY with the IF within 1 % | <= 1 us | 0.867 us | 0.867 us (ss) | wake |
-| READY less the IF's last exit from the 1 % band | >= 0 ns | 270 ns | 270 ns (tt) | wake |
-| power-down current, larger of HOLD low and high | <= 2 uA | 0.009 uA | 0.31 uA (ff) | powerdown |
-| active supply current, LO drive excluded | <= 2.6 mA | 1.67 mA | tt only | supply |
-| LO-to-IF isolation, single-ended, 10 seeds a corner | >= 35 dB | 67.7 dB (worst seed) | 60.3 dB (ff, seed 1) | isolation |
-| phase margin, differential loop | >= 55 deg | 91.3 deg | 86.0 deg (ss) | loop |
-| phase margin, common-mode loop | >= 50 deg | 75.1 deg | 73.6 deg (ff) | loop |
-| bias start-up from power-down | <= 0.3 us | 0.142 us | 0.160 us (ss) | startup |
+| conversion gain, RF pins to IF pins, RF at LO + 10 MHz | >= 10 dB | 23.6 dB | 22.7 dB (ff) | macro |
+| wake-up, PD falling to READY with the IF within 1 % | <= 1 us | 0.470 us | 0.470 us (ss) | wake |
+| power-down current, larger of HOLD low and high | <= 2 uA | 0.008 uA | 0.265 uA (ff) | powerdown |
+| active supply current, LO drive excluded | <= 2.6 mA | 1.70 mA | tt only | supply |
+| LO-to-IF isolation, single-ended, 10 seeds a corner | >= 35 dB | 69.0 dB (worst seed) | 61.7 dB (ff, seed 1) | isolation |
+| phase margin, differential loop | >= 55 deg | 91.0 deg | 85.6 deg (ss) | loop |
+| phase margin, common-mode loop | >= 50 deg | 74.4 deg | 72.9 deg (ff) | loop |
+| bias start-up from power-down, reference within 2 % | <= 0.3 us | 0.039 us | 0.049 us (ss) | startup |
 | sequencer bench and reset test failures | 0 | 0 | | seq_bench (Icarus) |
 | input-referred noise at 100 kHz (stretch) | <= 5 nV/rtHz | 13.2 | 13.9 (ff) | noise, an estimate from .noise in HOLD |
 | IIP2, model agreement, sequencer slack and routing | | | not built yet | signoff/pending |
 
-The loop bench also prints, in `signoff sim signoff/macdor.toml loop` at each corner, the OTA's own figures: DC gain 50.1 dB at tt and 47.8 dB at ff (target 50 dB), closed-loop bandwidth 50.6 MHz at tt and 53.5 MHz at ss (target 40 MHz at ss), and OTA current 1.67 mA at tt and 2.63 mA at ff (target 1.9 mA). The two misses at ff are open items.
+Rows of the project's own configuration, which hold the wake-up budget and the repairs of the design review:
+
+| row | limit | tt | worst | bench |
+|---|---|---|---|---|
+| READY less the IF's last exit from the 1 % band | >= 60 ns | 81.0 ns | 81.0 ns (tt) | wake |
+| PD falling to READY | <= 0.6 us | 0.470 us | 0.470 us (ss) | wake |
+| bias_en to VCM, VGB and VDDA current within 1 % | <= 140 ns | 100 ns | 128 ns (ss) | wake |
+| VDDA current that HOLD adds | <= 10 uA | 0.001 uA | 0.054 uA (ff) | lobias |
+| VGB shift in HOLD | <= 10 mV | 0.002 mV | 0.105 mV (ff) | lobias |
+| gate return time, GBP and GBN | <= 20 ns | 13.6 ns | 17.7 ns (ss) | lobias |
+| balun phase 100 ns after TRIM 0000, 1111, 0000 | <= 0.1 deg | 0.002 deg | 0.005 deg (ff) | trim_step |
+| active supply current at every corner (stretch, for the datasheet) | <= 2.6 mA | 1.70 mA | 2.69 mA (ff), unmet | supply |
+
+The drawn blocks each pass their own configuration of kind analog (DRC with the kit's KLayout deck, LVS, extraction and one row on the block alone):
+
+| block | area | row | tt | ss | ff |
+|---|---|---|---|---|---|
+| quad (signoff/quad.toml) | 514 um2 | Ron <= 35 ohm at tt | 33.7 ohm | | |
+| trim_bank (signoff/trim_bank.toml) | 9555 um2 | smallest code step >= 0.5 LSB | 0.998 | 0.999 | 0.998 |
+| ota (signoff/ota.toml) | 10638 um2 | differential phase margin >= 55 deg | 91.3 deg | 86.0 deg | 92.4 deg |
+
+Two planted faults are caught: quad_open_strap (a drain strap left out of the quad's layout, refused by LVS) and lo_bias_feed_polarity (the GBP feed switch gated by the wrong phase of HOLD, which fails hold_current with 104.8 uA at tt).
+
+The loop bench also prints the OTA's own figures on the extracted OTA: DC gain 50.1 dB at tt and 47.8 dB at ff (target 50 dB), closed-loop bandwidth 53.7 MHz at tt and 56.6 MHz at ss (target 40 MHz at ss), and supply current 1.70 mA at tt and 2.69 mA at ff (target 1.9 mA). The misses at ff, the OTA's triode margin at two crossings (doc/crossings.rst) and the trim range are open items in signoff/pending.
+
+## Simulation cost
+
+CPU minutes of each bench at its slowest corner, and in all, from the run folders of `make signoff` on 8 cores (the wall time of each ngspice run, one thread a run, with eight runs at a time). doc/costs.rst has the step-control checks behind the macro deck.
+
+COSTS
 
 ## Set-up and use
 
 On a fresh machine with the tools listed below, these two commands do all of the set-up:
 
-    make typ     # installs the Python packages, builds the sequencer, runs the whole macro at typical
-    make test    # measurement tests and the sequencer's Icarus benches
+    make typ     # installs the Python packages, builds the sequencer and the drawn core, runs the whole macro at typical
+    make test    # measurement and netlist tests and the sequencer's Icarus benches
 
 Other targets:
 
@@ -46,22 +74,44 @@ Other targets:
 |---|---|
 | `make wake CORNER=ss` | PD falls, the sequencer runs, READY rises, at one corner |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
-| `make build` | the sequencer's Icarus model and its kit-cell netlist in build/seq |
+| `make build` | the sequencer's Icarus model and kit-cell netlist, the layout and its extraction |
+| `make layout` | build/layout/quad.gds, trim_bank.gds and ota.gds from layout/draw.tcl in Magic |
+| `make extract` | each drawn block's extraction, and the same with parallel fingers merged, in build/extracted |
+| `make trim-sweep` | isolation at tt without mismatch for all 16 codes; writes bench/trim_code.sp, doc/trim_sweep.csv and .png |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
+| `make seeds` | 300 seeds of the isolation bench at tt (doc/trim.rst) |
 
-`make trim-sweep`, `make layout`, `make model` and `make datasheet` are not built yet; signoff/pending lists them.
+`make model` and `make datasheet` are not built yet; signoff/pending lists them.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| RFP, RFN | in | RF input from a 100 ohm differential source, held at VCM by 50 kohm each |
+| LO | in | LO from a 50 ohm source, 0 dBm at 5.8 GHz |
+| IFP, IFN | out | differential IF, common mode at VCM |
+| TRIM[3:0] | in | balun phase trim, static, tied to code 8 |
+| HOLD | in | test mode that holds the quad in one phase; change it only while PD is high |
+| PD | in | power-down, high is off; keep it high while VDDD ramps |
+| CLK | in | 32 MHz sequencer clock |
+| READY | out | high once the IF output is valid |
+| VDDA, VDDD | supply | 1.08 to 1.32 V each |
+| VSS | ground | |
 
 ## Tools
 
-The project needs `signoff`, the tested sign-off command of this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and Python 3 with numpy and pytest (installed by `scripts/install.sh`).
+The project needs `signoff`, the tested sign-off command of this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and Python 3 with numpy, matplotlib and pytest (installed by `scripts/install.sh`).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file: balun, trim_bank, quad, lo_bias, ota, bias; levels above: tia, core, seq, macdor |
+| layout/ | Magic Tcl for the quad, trim bank and OTA, the GDS fix for rppd, and the snapshot script |
 | rtl/ | the wake-up sequencer, its self-checking bench and its reset test |
-| bench/ | ngspice decks, one a bench |
-| macdor/ | measurement code that the benches call after ngspice |
-| signoff/ | the configuration, the locked limits (an unchanged copy) and the list of open items |
-| doc/ | design review and design failures |
-| tests/ | tests of the measurement code; their inputs are in tests/cases |
+| bench/ | ngspice decks, one a bench; benches.toml (blocks and benches shared by the configurations); crossings.toml |
+| macdor/ | measurement code that the benches call after ngspice, and the finger merge of extracted netlists |
+| scripts/ | install, sequencer netlist, trim sweep and run logging |
+| signoff/ | the configurations, the locked limits (an unchanged copy) and the list of open items |
+| doc/ | design review, design failures, trim, crossings, costs and layout pictures |
+| tests/ | tests of the measurement and netlist code; their inputs are in tests/cases, planted faults in tests/faults |
