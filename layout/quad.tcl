@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] ports.tcl]
+
 proc draw_quad {} {
     set rect {{layer x1 y1 x2 y2} {
         box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -126,8 +128,7 @@ proc draw_quad {} {
     apply $rect m5 13.4 -3.5 14.6 3.5
 
     # PORTS
-    set index 0
-    foreach {net layer x1 y1 x2 y2} {
+    write_with_ports quad {
         RFP  m3 -12.5 0.12 -11.5 1.0
         RFN  m3 -12.5 -1.0 -11.5 -0.12
         LOP  m5 -14.6 -0.5 -13.4 0.5
@@ -135,16 +136,7 @@ proc draw_quad {} {
         IFQP m4 -16.4 -0.5 -15.2 0.5
         IFQN m4 15.2 -0.5 16.4 0.5
         VSS  m1 -17.5 -0.5 -17.0 0.5
-    } {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        label $net c $layer
-        select area label
-        port make [incr index]
     }
-
-    select clear
-    file mkdir build/layout
-    gds write build/layout/quad.gds
 }
 
 if {[info exists argv] && [lindex $argv end] eq [info script]} {

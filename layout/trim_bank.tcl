@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] ports.tcl]
+
 proc draw_trim_bank {} {
     set rect {{layer x1 y1 x2 y2} {
         box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -210,8 +212,7 @@ proc draw_trim_bank {} {
     }
 
     # PORTS
-    set index 0
-    foreach {net layer x1 y1 x2 y2} {
+    write_with_ports trim_bank {
         LOM   m3 -0.25 35.5 0.25 36.5
         TRIM0 m2 32.8 -39.3 33.2 -38.8
         TRIM1 m2 10.8 -39.3 11.2 -38.8
@@ -219,16 +220,7 @@ proc draw_trim_bank {} {
         TRIM3 m2 -33.2 -39.3 -32.8 -38.8
         VDDA  m1 -60.3 -0.5 -59.3 0.5
         VSS   m1 -63.0 -0.5 -62.0 0.5
-    } {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        label $net c $layer
-        select area label
-        port make [incr index]
     }
-
-    select clear
-    file mkdir build/layout
-    gds write build/layout/trim_bank.gds
 }
 
 if {[info exists argv] && [lindex $argv end] eq [info script]} {
