@@ -130,3 +130,13 @@ schematic or the extracted core, as stated.
 - Two ``signoff sim`` runs of one bench at two corners started together
   emptied each other's run folder. Concurrent runs now use separate
   configuration names.
+- Open: at ff, 85 C with VDDA at 1.08 V, and at ff with wcs passives, the OTA
+  comes within 11.3 and 12.2 mV of triode with the 0.1 V output swing,
+  against its 30 mV target (loop bench in make crossings, extracted OTA).
+  The constant-gm reference raises the OTA's current by 60 % at ff, which
+  pushes its overdrives up where the supply is lowest. A reference that
+  tracks less over process is the fix, and it would also mend the OTA's
+  2.69 mA at ff.
+- Open: the trim bank spans 7.8 degrees on the extracted core against 8. The
+  drawn LOM tree adds about 48 fF of fixed capacitance against the 12 fF
+  that the schematic estimated (make trim-sweep).
