@@ -133,10 +133,10 @@ schematic or the extracted core, as stated.
 - Open: at ff, 85 C with VDDA at 1.08 V, and at ff with wcs passives, the OTA
   comes within 11.3 and 12.2 mV of triode with the 0.1 V output swing,
   against its 30 mV target (loop bench in make crossings, extracted OTA).
-  The constant-gm reference raises the OTA's current by 60 % at ff, which
-  pushes its overdrives up where the supply is lowest. A reference that
-  tracks less over process is the fix, and it would also mend the OTA's
-  2.69 mA at ff.
+  The OTA draws 2.32 mA at ff, 85 C, 1.08 V against 1.70 mA at tt, since the
+  constant-gm reference follows the process, so its overdrives grow where
+  the supply is lowest. A reference that tracks the process less is the
+  likely fix, and it would also bring down the OTA's 2.69 mA at ff.
 - Open: the trim bank spans 7.8 degrees on the extracted core against 8. The
   drawn LOM tree adds about 48 fF of fixed capacitance against the 12 fF
   that the schematic estimated (make trim-sweep).
