@@ -55,7 +55,14 @@ clocks: the sign-off run gave 23.650 dB at tt, and the same deck at reltol
 margin to the 0.1 dB rule is small, so a change of the macro's circuit or
 record window wants this check again.
 
+The supply deck runs at reltol 1e-3 too. At tt it gave 1.7027 mA, and the same
+deck at reltol 1e-4 gave 1.7030 mA.
+
 Budget
 ------
 
-BUDGET
+The README gives each bench's CPU time at its slowest corner from one CI run
+on a clean clone, pinned to two cores. That run took 16.1 minutes of wall
+time and 30.4 CPU minutes in all, against the first cut's 255 CPU minutes
+and the budget's 175. The macro bench is the largest at 3.5 CPU minutes a
+run. The first cut's macro run took about 44.

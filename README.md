@@ -57,9 +57,24 @@ The loop bench also prints the OTA's own figures on the extracted OTA: DC gain 5
 
 ## Simulation cost
 
-CPU minutes of each bench at its slowest corner, and in all, from the run folders of `make signoff` on 8 cores (the wall time of each ngspice run, one thread a run, with eight runs at a time). doc/costs.rst has the step-control checks behind the macro deck.
+CPU minutes of each bench at its slowest corner, and in all, from the run folders of one CI run on two cores (the time from each run's deck to its log, one ngspice thread a run, two runs at a time). doc/costs.rst has the step-control checks behind the macro and supply decks.
 
-COSTS
+| bench | runs | slowest run, CPU minutes | all runs, CPU minutes | budget a run |
+|---|---|---|---|---|
+| macro | 3 | 3.49 (ff) | 10.2 | 10 |
+| wake | 3 | 0.24 (tt) | 0.70 | 3 |
+| supply | 3 | 2.04 (ss) | 4.35 | 2 |
+| powerdown | 3 | 0.07 (ff) | 0.21 | 1 |
+| loop | 3 | 0.02 (ss) | 0.04 | 1 |
+| startup | 3 | 0.08 (ff) | 0.23 | 1 |
+| noise | 3 | 0.01 (ss) | 0.03 | 1 |
+| lobias (HOLD) | 3 | 0.09 (tt) | 0.25 | 1 |
+| trim_step | 3 | 0.48 (ff) | 1.39 | |
+| isolation | 30 | 0.47 (ff, seed 4) | 11.4 | 1 |
+| drawn blocks, DRC, LVS, extraction and their rows | 3 configurations | | about 1 | 3 |
+| planted faults (lo_bias_feed_polarity, quad_open_strap) | 2 | | 0.2 | 25 in all |
+
+The whole of CI (install, build, layout and extraction, tests and the four sign-off runs), run by `bash .ci/run` on a clean clone with an empty HOME and pinned to two of this machine's 8 cores with taskset, took 16.1 minutes of wall time and 30.4 CPU minutes. The supply bench runs at every corner for the datasheet, where the budget planned one run; its run at ss takes just over its 2-minute share.
 
 ## Set-up and use
 
