@@ -65,4 +65,4 @@ The README gives each bench's CPU time at its slowest corner from one CI run
 on a clean clone, pinned to two cores. That run took 16.1 minutes of wall
 time and 30.4 CPU minutes in all, against the first cut's 255 CPU minutes
 and the budget's 175. The macro bench is the largest at 3.5 CPU minutes a
-run. The first cut's macro run took about 44.
+run, where the first cut took about 44 a corner.
