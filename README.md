@@ -12,6 +12,8 @@ MACDOR is a duty-cycled 5.8 GHz direct-conversion downconverter macro for the re
  PD, CLK ──► macdor_seq ──bias_en, if_rst_n──► bias, lo_bias, tia   ──► READY
 ```
 
+The sequencer raises bias_en as soon as PD falls, synchronises PD in two stages, holds the IF in reset for 9 clocks, releases it and raises READY 3 clocks later. READY therefore rises at most 15 clocks (469 ns at 32 MHz) after PD falls. The counts come from the extracted core at its slowest corner: the bias settles in 128 ns at ss, so 9 clocks hold twice that, and the IF settles 13 ns after its release, 81 ns before READY.
+
 ## Results
 
 The figures below come from the CI run described under Simulation cost (`signoff run signoff/macdor.toml` on a clean clone), at tt (tt, 1.2 V, 27 C), ss (ss, 1.08 V, -40 C, wcs passives) and ff (ff, 1.32 V, 85 C, bcs passives), with the worst value and its corner. The quad, the trim bank and the OTA with its CMFB are simulated from their extracted layouts (capacitance only, parallel fingers merged); the balun, lo_bias, bias, the TIA's passives and the kit buffers are schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its table. The sequencer runs in Icarus through d_cosim, except in the supply bench, which holds its kit-cell netlist at transistor level. The trim code is 8, chosen by `make trim-sweep` (doc/trim.rst).
