@@ -12,7 +12,7 @@ MACDOR is a duty-cycled 5.8 GHz direct-conversion downconverter macro for the re
  PD, CLK ──► macdor_seq ──bias_en, if_rst_n──► bias, lo_bias, tia   ──► READY
 ```
 
-The sequencer raises bias_en as soon as PD falls, synchronises PD in two stages, holds the IF in reset for 9 clocks, releases it and raises READY 3 clocks later. READY therefore rises at most 15 clocks (469 ns at 32 MHz) after PD falls. The counts come from the extracted core at its slowest corner: the bias settles in 128 ns at ss, so 9 clocks hold twice that, and the IF settles 13 ns after its release, 81 ns before READY.
+The sequencer raises bias_en as soon as PD falls, synchronises PD in two stages, holds the IF in reset for 9 clocks, releases it and raises READY 3 clocks later. READY therefore rises at most 15 clocks (469 ns at 32 MHz) after PD falls. The counts come from the extracted core at its slowest corner: the bias settles in 128 ns at ss, so 9 clocks hold twice that, and the IF settles about 15 ns after its release, 81 ns before READY.
 
 ## Results
 
