@@ -1,0 +1,28 @@
+.param vcm=0.28 vgb=0.73
+
+* SUPPLIES AND CONTROLS
+vdda vdda 0 {vdd}
+vgb vgb 0 {vgb}
+vbias_en bias_en 0 {vddd}
+vhold hold 0 0
+
+* LO SOURCE
+* 0 dBm available from 50 ohm
+vlo src 0 dc 0 ac 1 sin(0 0.632 5.8g)
+rlo src lo 50
+
+* DEVICE UNDER TEST
+xbalun lo lop lon gbp gbn lom vdda 0 balun
+xtrim lom trim0 trim1 trim2 trim3 vdda 0 trim_bank
+xbias gbp gbn vgb hold bias_en vdda 0 lo_bias
+
+* QUAD LOAD
+* RF halves of the 100 ohm source; each IF node sees the TIA input as 2 pF to VSS with its DC path to VCM
+vcm rfc 0 {vcm}
+rrfp rfc rfp 50
+rrfn rfc rfn 50
+xquad rfp rfn lop lon ifqp ifqn 0 quad
+rifp rfc ifqp 1k
+rifn rfc ifqn 1k
+xcifp ifqp 0 cap_cmim w=36.5u l=36.5u
+xcifn ifqn 0 cap_cmim w=36.5u l=36.5u
