@@ -53,7 +53,7 @@ let idd_pd_high_ua = -1e6*idd_high
 print idd_pd_low_ua idd_pd_high_ua
 
 * HOLD COST
-* Active with HOLD low and then high; HOLD changes only in power-down, so each run starts from it
+* Active with HOLD low and then high, each run from its own operating point with HOLD already set
 alterparam hold_on=0
 alterparam en_on=1
 reset

@@ -89,8 +89,9 @@ the revised plan follow in their own tables.
      - A sticky READY can come up high with the bias off after VDDD ramps, or
        survive a PD glitch.
      - costs robustness
-     - READY decoded from the state register with bias_en and if_rst_n; PD
-       high while VDDD ramps; HOLD changed only while READY is low.
+     - READY decoded from the state register with if_rst_n, and bias_en the
+       inverse of PD, so READY high means bias on and IF released; PD high
+       while VDDD ramps; HOLD changed only while PD is high (D4).
      - Icarus self-checking bench and reset test
    * - R10
      - With VDDA at 1.32 V and VDDD at 1.08 V in power-down, a VDDD-high

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs one bench at a list of corners of a configuration; every run is logged, and a failed run fails the whole.
+# Runs each listed bench at each listed corner of a configuration, logs every run, and fails if any run failed.
 # usage: scripts/runs.sh CONFIG LOG "CORNER ..." "BENCH ..." [signoff sim options]
 set -uo pipefail
 config=$1 log=$2 corners=$3 benches=$4
