@@ -21,8 +21,8 @@ module macdor_seq_reset_tb;
     if (bias_en !== 1'b0 || if_rst_n !== 1'b0 || ready !== 1'b0) fail($sformatf("%s: not 000", where));
   endtask
 
-  // R9 rule: ready only with the bias on and the IF released; X or Z counts as a failure.
-  task automatic check_ready(input string where);
+  // Ready only with the bias on and the IF released; X or Z counts as a failure
+  task automatic check_known(input string where);
     if ((^{bias_en, if_rst_n, ready}) === 1'bx) fail($sformatf("%s: unknown output", where));
     else if (ready && !(bias_en && if_rst_n)) fail($sformatf("%s: ready without bias and IF", where));
   endtask
@@ -36,27 +36,25 @@ module macdor_seq_reset_tb;
     repeat (4) #(PERIOD / 2) clk = ~clk;
     #1 expect_zero("PD high, clock running");
 
-    // DEPOSITED STATES
-    // Each state and count is written into the registers with PD low, then the sequencer runs on.
+    // WAKE-UP AFTER RESET
+    // Every output is checked at every half period for 40 clocks, a whole wake-up and 25 clocks of ready.
     pd = 1'b0;
-    for (int state = 0; state < 8; state++) begin
-      for (int count = 0; count < 32; count += 5) begin
-        dut.state = state[2:0];
-        dut.count = count[$bits(dut.count)-1:0];
-        #0.1 check_ready($sformatf("state %03b count %0d deposited", state[2:0], count));
-        repeat (40) begin
-          #(PERIOD / 2) clk = ~clk;
-          #0.1 check_ready($sformatf("from state %03b count %0d", state[2:0], count));
-        end
-      end
+    repeat (2 * 40) begin
+      #(PERIOD / 2) clk = ~clk;
+      #0.1 check_known("after reset");
+    end
+    if (ready !== 1'b1) fail("ready did not rise after reset");
+
+    // CLEAR
+    pd = 1'b1;
+    #1 expect_zero("PD high after the wake-up");
+    repeat (4) begin
+      #(PERIOD / 2) clk = ~clk;
+      #0.1 expect_zero("PD high, clock running");
     end
 
-    // CLEAR FROM ANY STATE
-    pd = 1'b1;
-    #1 expect_zero("PD high after the deposits");
-
     $display("failures = %0d", failures);
-    $finish;
+    $finish(0);
   end
 
 endmodule

@@ -1,4 +1,4 @@
-// Self-checking testbench for the wake-up sequencer at 32 MHz.
+// Self-checking testbench that compares the wake-up sequencer with a reference model at 32 MHz.
 `timescale 1ns / 1ps
 module macdor_seq_tb;
 
@@ -9,15 +9,17 @@ module macdor_seq_tb;
   localparam int RSTN_EDGE = BIAS_EDGE + N_BIAS;
   localparam int READY_EDGE = RSTN_EDGE + N_SETTLE + 1;
   localparam real READY_MAX_NS = (4 + N_BIAS + N_SETTLE) * PERIOD + 0.5;
+  localparam int MIN_CHECKS = 500;  // fewer model comparisons means the bench itself broke
 
   logic clk = 1'b0;
   logic pd;
   logic bias_en, if_rst_n, ready;
   int failures = 0;
+  int checks = 0;
   real last_edge = 0.0;
 
-  macdor_seq #(.N_BIAS(N_BIAS), .N_SETTLE(N_SETTLE)) dut (
-      .clk(clk), .pd(pd), .bias_en(bias_en), .if_rst_n(if_rst_n), .ready(ready));
+  // The counts are the design's own defaults, as built for d_cosim and the flow, so they are not overridden
+  macdor_seq dut (.clk(clk), .pd(pd), .bias_en(bias_en), .if_rst_n(if_rst_n), .ready(ready));
 
   always #(PERIOD / 2) clk = ~clk;
   always @(posedge clk) last_edge = $realtime;
@@ -28,12 +30,45 @@ module macdor_seq_tb;
              ready);
   endtask
 
+  // REFERENCE MODEL
+  // A legal wake-up is set by the number of clock edges since PD fell: bias_en at once, if_rst_n
+  // at RSTN_EDGE and ready at READY_EDGE. The model is switched off from a deposit until PD rises.
+  int edges = 0;
+  bit model_on = 1'b1;
+
+  always @(posedge clk or posedge pd)
+    if (pd) edges <= 0;
+    else if (edges < READY_EDGE) edges <= edges + 1;
+
+  always @(posedge pd) model_on = 1'b1;
+
+  task automatic compare(input string where);
+    logic expect_bias, expect_rstn, expect_ready;
+    expect_bias  = !pd;
+    expect_rstn  = !pd && edges >= RSTN_EDGE;
+    expect_ready = !pd && edges >= READY_EDGE;
+    checks++;
+    if (bias_en !== expect_bias || if_rst_n !== expect_rstn || ready !== expect_ready)
+      fail($sformatf("%s, %0d edges after PD fell: expected %b%b%b", where, edges, expect_bias, expect_rstn,
+                     expect_ready));
+  endtask
+
+  always @(posedge clk) begin
+    #1;
+    if (model_on) compare("model");
+  end
+
+  always @(posedge pd) begin
+    #0.5;
+    if (model_on) compare("PD rose");
+  end
+
   // OUTPUT MONITORS
   // if_rst_n and ready may move only just after a clock edge or while PD is high; bias_en follows PD.
   always @(if_rst_n or ready)
-    if (!pd && ($realtime - last_edge) > 2.0) fail("output moved away from a clock edge");
+    if (!pd && model_on && ($realtime - last_edge) > 2.0) fail("output moved away from a clock edge");
 
-  // The rules are judged 1 ns after any change, because PD clears bias_en through one gate and the
+  // The rules are judged 1 ns after any change, because PD clears bias_en through gates and the
   // registers through their reset path, and the two need not land in the same simulation step.
   always @(bias_en or if_rst_n or ready) begin
     #1;
@@ -43,40 +78,76 @@ module macdor_seq_tb;
 
   always @(pd or bias_en) #0.1 if (bias_en !== !pd) fail("bias_en is not the inverse of PD");
 
-  task automatic expect_outputs(input logic b, input logic r, input logic y, input string where);
-    if (bias_en !== b || if_rst_n !== r || ready !== y)
-      fail($sformatf("%s: expected %b%b%b", where, b, r, y));
-  endtask
-
-  // WAKE-UP SEQUENCE
-  // PD falls at a given delay after a rising edge; each later edge is checked against the schedule.
-  task automatic wake(input real delay_ns);
+  // WAKE-UP
+  // PD falls at a given delay after a rising edge; the model checks every edge, this the READY time.
+  task automatic wake(input real delay_ns, input bit quiet = 1'b0);
     real t_fall, t_ready;
     @(posedge clk);
     #(delay_ns) pd = 1'b0;
     t_fall = $realtime;
     t_ready = -1.0;
-    for (int edge_count = 1; edge_count <= READY_EDGE + 4; edge_count++) begin
+    for (int edge_count = 1; edge_count <= READY_EDGE + 2; edge_count++) begin
       @(posedge clk);
       #1;
-      expect_outputs(1, edge_count >= RSTN_EDGE, edge_count >= READY_EDGE,
-                     $sformatf("edge %0d after PD fell", edge_count));
       if (ready === 1'b1 && t_ready < 0) t_ready = $realtime - 1.0;
     end
     if (t_ready < 0) fail("ready never rose");
-    else if (t_ready - t_fall > READY_MAX_NS)
-      fail($sformatf("ready %0.1f ns after PD fell", t_ready - t_fall));
-    else $display("PD fell %0.2f ns after an edge: ready after %0.1f ns", delay_ns, t_ready - t_fall);
+    else if (t_ready - t_fall > READY_MAX_NS) fail($sformatf("ready %0.1f ns after PD fell", t_ready - t_fall));
+    else if (!quiet) $display("PD fell %0.2f ns after an edge: ready after %0.1f ns", delay_ns, t_ready - t_fall);
+    #4;  // clear of the model's own comparison 1 ns after the edge
+  endtask
+
+  // DEPOSITED STATES
+  // The state and count are written into the registers with PD low, outside the model. Outputs must
+  // stay known with ready only beside bias_en and if_rst_n, the next edge must leave a legal code, the
+  // outputs may then only advance, and ready must come within one count wrap plus a full sequence.
+  task automatic deposit(input logic [2:0] code, input int count);
+    int recovery_edges;
+    logic rstn_seen, ready_seen;
+    recovery_edges = (1 << $bits(dut.count)) + N_BIAS + N_SETTLE + 4;
+    @(posedge clk);
+    #10;
+    model_on = 1'b0;
+    dut.state = code;
+    dut.count = count[$bits(dut.count)-1:0];
+    #0.1;
+    if ((^{bias_en, if_rst_n, ready}) === 1'bx) fail($sformatf("unknown output after deposit %03b", code));
+    if (ready === 1'b1 && !(bias_en === 1'b1 && if_rst_n === 1'b1))
+      fail($sformatf("deposit %03b count %0d: ready without bias and IF", code, count));
+
+    rstn_seen = 1'b0;
+    ready_seen = 1'b0;
+    for (int edge_count = 1; edge_count <= recovery_edges; edge_count++) begin
+      @(posedge clk);
+      #1;
+      if ((^{bias_en, if_rst_n, ready}) === 1'bx) fail($sformatf("unknown output after deposit %03b", code));
+      if (dut.state !== 3'b000 && dut.state !== 3'b001 && dut.state !== 3'b011 && dut.state !== 3'b111)
+        fail($sformatf("deposit %03b count %0d: code %03b still illegal", code, count, dut.state));
+      if (edge_count > 1 && ((rstn_seen && !if_rst_n) || (ready_seen && !ready)))
+        fail($sformatf("deposit %03b count %0d: outputs went back", code, count));
+      rstn_seen = rstn_seen || if_rst_n;
+      ready_seen = ready_seen || ready;
+    end
+    if (!ready_seen) fail($sformatf("deposit %03b count %0d: ready never rose", code, count));
   endtask
 
   // PD is driven from an initial block, so its rise from X at time 0 reaches the registers.
   initial pd = 1'b1;
 
+  // WATCHDOG
   initial begin
-    // POWER-DOWN
-    #1 expect_outputs(0, 0, 0, "power-down at start");
+    #200us;
+    fail("the bench did not finish");
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+  initial begin
+    int counts[4];
+
+    // POWER-DOWN FROM X
+    #1 compare("PD high at start");
     repeat (4) @(posedge clk);
-    #1 expect_outputs(0, 0, 0, "power-down with the clock running");
 
     // PD PHASES
     wake(0.5);
@@ -88,35 +159,40 @@ module macdor_seq_tb;
     wake(31.0);
 
     // HOLD STABILITY
-    // Ready must stay up, with no output moving, for 200 clocks.
-    repeat (200) begin
-      @(posedge clk);
-      #1 expect_outputs(1, 1, 1, "ready held");
-    end
+    repeat (200) @(posedge clk);
 
     // ASYNCHRONOUS CLEAR
     @(posedge clk);
     #7 pd = 1'b1;
-    #1 expect_outputs(0, 0, 0, "1 ns after PD rose between edges");
     repeat (3) @(posedge clk);
-    #1 expect_outputs(0, 0, 0, "PD high with the clock running");
 
-    // PD GLITCH DURING READY
-    // One clock of PD high must give a full new wake-up, not a partial one.
+    // PD GLITCHES DURING READY
+    // A short pulse between edges, and one clock of PD high, must each give a full new wake-up.
     wake(5.0);
     @(posedge clk);
     #3 pd = 1'b1;
-    #0.5 expect_outputs(0, 0, 0, "PD glitch cleared the outputs");
-    #(PERIOD - 0.5) pd = 1'b0;
-    for (int edge_count = 1; edge_count <= READY_EDGE + 2; edge_count++) begin
-      @(posedge clk);
-      #1;
-      expect_outputs(1, edge_count >= RSTN_EDGE, edge_count >= READY_EDGE,
-                     $sformatf("re-wake edge %0d", edge_count));
+    #2 pd = 1'b0;
+    repeat (READY_EDGE + 3) @(posedge clk);
+    #3 pd = 1'b1;
+    #(PERIOD) pd = 1'b0;
+    repeat (READY_EDGE + 3) @(posedge clk);
+
+    // DEPOSITS
+    // Every code with several counts, each followed by PD high and a wake-up that the model checks.
+    counts = '{0, N_SETTLE, N_BIAS - 1, (1 << $bits(dut.count)) - 1};
+    for (int code = 0; code < 8; code++) begin
+      foreach (counts[index]) begin
+        deposit(code[2:0], counts[index]);
+        @(posedge clk);
+        #4 pd = 1'b1;
+        wake(12.0, 1'b1);
+      end
     end
 
+    if (checks < MIN_CHECKS) fail($sformatf("only %0d model comparisons", checks));
+    $display("%0d model comparisons", checks);
     $display("failures = %0d", failures);
-    $finish;
+    $finish(0);
   end
 
 endmodule
