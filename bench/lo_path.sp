@@ -17,7 +17,10 @@ xtrim lom trim0 trim1 trim2 trim3 vdda 0 trim_bank
 xbias gbp gbn vgb hold bias_en vdda 0 lo_bias
 
 * QUAD LOAD
-* RF halves of the 100 ohm source; each IF node sees the TIA input as 2 pF to VSS with its DC path to VCM
+* RF halves of the 100 ohm source; each IF node sees the TIA input as 2 pF to VSS with its DC path to VCM.
+* The core's wire load on each gate net takes about 5 % off the swing.
+cwlop lop 0 8f
+cwlon lon 0 8f
 vcm rfc 0 {vcm}
 rrfp rfc rfp 50
 rrfn rfc rfn 50

@@ -1,0 +1,231 @@
+Ring model
+==========
+
+macdor/model.py describes the double-balanced ring by its switching functions
+and takes every parameter from block benches run at the same corner and seed.
+It gives the conversion gain, the DC offset, the LO leakage at the IF nodes
+and the second-order product, hence IIP2. The specification holds it to the
+transistors' conversion gain within 1 dB at each corner, and judges IIP2 on it
+alone.
+
+Equations
+---------
+
+Each switch k joins an RF pin to an IF node under one gate. Its channel
+conductance g_k is a function of the gate-to-channel voltage, and its
+conductance falls as the channel rises by h_k = dg_k/dv at a fixed gate. The
+current from pin x to node y is the integral of the conductance over the
+channel, which to second order in the small signals is
+
+    i_xy = g_k(v_g(t) - V_ch) (v_x - v_y) + (h_k / 2) (v_x^2 - v_y^2)
+
+where V_ch is the DC level of the ring (the TIA's input level) and v_g(t) is
+the gate waveform with its DC level and first three harmonics. Over one LO
+period g_k(t) and h_k(t) are sampled at 1024 points and expanded into
+harmonics, so every node carries phasors at f + n f_LO for n from -9 to 9 and
+the linear part becomes a conversion matrix (Toeplitz in the harmonics of
+g_k).
+
+The terminations are the floating 100 ohm source with 50 kohm from each pin to
+VCM on the RF side, and on the IF side the TIA as a 2 x 2 input impedance
+matrix Z(f) and a transimpedance row T(f) to the differential output, both
+measured on the same harmonic grid. The full matrix matters: a current into
+one input alone sees about 1.1 kohm, mostly the common-mode path through Rf,
+while the differential input is about 20 ohm. The unknowns are the two pin
+voltages and the two currents into the TIA, and the output is T times those
+currents at n = 0.
+
+- Gain is the IF output over the differential pin voltage at LO + 10 MHz, as
+  the macro bench takes it.
+- IIP2 uses two tones of equal EMF at LO + 10 MHz and LO + 20 MHz. The f2 - f1
+  part of v^2 at every node, times h_k(t), is a current source in each switch
+  on the 10 MHz grid, and the system is solved again for the output. The
+  intercept is the EMF at which the extrapolated fundamental and IM2 outputs
+  meet, quoted as available power of the 100 ohm source.
+- DC offset and LO leakage come from the gate feedthrough: an overlap
+  capacitance to each terminal and a channel charge proportional to g_k,
+  half to each terminal, driven by the gate waveform and mixed by the ring on
+  the DC grid. The leakage is quoted like the isolation bench, the smaller
+  gate amplitude over the larger IF-node amplitude at f_LO.
+
+Inputs
+------
+
+The two command benches model_gain and model_iip2 list the six leaf blocks in
+``cell``, so the quad, trim bank and OTA come in extracted, and run these decks
+through the sign-off header and cells in their run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - circuit
+     - what the model takes
+   * - bench/model_switch.sp
+     - the quad on sources at VCM, VCM and VGB from the bias block
+     - each switch's conductance against gate voltage with the channel 20 mV
+       low, at VCM and 20 mV high; gate capacitance on and off
+   * - bench/model_balun.sp
+     - balun, trim bank at the chosen code, lo_bias and bias, the quad as
+       load with the core's 8 fF of wire on each gate net
+     - DC level and first three harmonics of LOP and LON
+   * - bench/model_tia.sp
+     - the TIA with the bias block, the RF pins' bias resistors and the
+       macro's IF load, a unit AC current into one input at a time
+     - Z and T on the grids 1 kHz, 10 MHz and 20 MHz plus every multiple of
+       the LO to the ninth; the input DC level
+   * - bench/model_core.sp (model_gain only)
+     - the core with its enables high from the start, LO and RF from 0,
+       reltol 1e-3 and a 4 ps ceiling as in the macro bench
+     - the transistors' gain over the IF period from 40 ns
+
+A missing, garbled or empty record, an ngspice error, a gate swing under
+0.1 V or a TIA record without a grid point stops the model with an error. Each
+bench draws its own mismatch, so the switches of model_switch are not the
+same draw as the quad that loads the balun; each figure is one sample of the
+same statistics.
+
+Agreement
+---------
+
+The balun first saw the quad without the core's wire load and gave 5 % more
+gate swing than the core, which put the model 0.7 dB high at tt. With the
+wire load in the balun deck the model agrees within 0.1 dB
+(``signoff sim`` of model_gain, extracted core, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model
+     - transistors
+     - error_db
+   * - tt
+     - 23.698 dB
+     - 23.648 dB
+     - 0.051
+   * - ss
+     - 25.055 dB
+     - 24.959 dB
+     - 0.096
+   * - ff
+     - 22.696 dB
+     - 22.689 dB
+     - 0.007
+
+The transistors' figures match the macro bench's gain after READY (23.65,
+24.94 and 22.69 dB). model_gain takes about 1.2 CPU minutes a corner, most of
+it the core transient, and model_iip2 about 9 CPU seconds a seed.
+
+The second-order part was checked once against two-tone transients of the
+core at tt without mismatch: bench/model_core.sp with the RF source replaced by
+two sources of 17.8 mV EMF each at 5.81 and 5.82 GHz in series, reltol 1e-4,
+run twice with the sign of the second tone reversed so that the IM2 at 10 MHz
+separates from the first tone's IF. These decks were run by hand and are not
+kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - core
+     - transistors
+     - model
+   * - as drawn
+     - 53.1 dBm
+     - 65.5 dBm
+   * - one Rf (xrf1) 1 % long
+     - 32.8 dBm
+     - 29.2 dBm
+
+A third case with one switch of the extracted quad at 0.8 of its width gave
+30.3 dBm in transistors with the tones at LO + 10 and LO + 30 MHz (IM2 at
+20 MHz), against 26.5 dBm from the model at its own tones. The model follows
+the mechanisms that mismatch brings in to about 4 dB and errs low. It misses
+a floor near 53 dBm in the drawn core without mismatch, which it puts at
+65 dBm.
+
+Unit tests (tests/test_model.py) hold the equations to known answers: an
+ideal balanced ring converts at exactly 2/pi of Rf/Ron with no DC or
+second-order output; an amplifier of gain 10^12 gives 2/pi within 1e-5; a
+loop gain of 2 at -90 degrees costs 0.969 dB; one switch with a body term h0
+gives Rf h0/16 of IM2 per volt squared; the phase error's share of the DC
+offset reverses with the phase error; and missing or garbled bench data
+fails.
+
+IIP2
+----
+
+IIP2 misses its row. The 300 seeds of model_iip2 at tt (``make seeds-iip2``,
+doc/iip2_seeds.csv) give a median of 35.9 dBm, a tenth percentile of
+28.1 dBm and a worst of 21.6 dBm, and 32 % of the seeds reach 40 dBm. The
+worst of ten seeds, taken over the 30 groups of ten, lies between 21.6 and
+31.3 dBm. The CI figures at each corner are in the README.
+
+The model shows where the product comes from. Replacing each mismatched part
+of one seed with its average (seed 4 at tt, 23.3 dBm) gives 25.6 dBm with the
+four switches equal, 23.3 dBm with the balun balanced, and 37.7 dBm with the
+TIA's Z made symmetric, so the TIA dominates. A differential signal current
+into a TIA whose halves differ puts an IF-rate common-mode voltage on both
+inputs, (Z_pp - Z_pn + Z_np - Z_nn) I / 2. That voltage moves the ring's
+channel, so it modulates every switch's conductance through h_k, and the
+tone's own RF current turns it into a differential product. A sweep of one
+part at a time on the schematic OTA at tt gives that common-mode conversion
+as 5.3 ohm for Rf 0.5 % apart and 5.1 ohm for the CMFB sense resistors 0.5 %
+apart, and at most 1.3 ohm for 1 % on any other part. The seeds reach
+10 to 16 ohm. The kit's rppd mismatch at 2u/11u is 0.35 % (ten seeds of a
+pair), so Rf alone does not explain it.
+
+The same seeds also show the TIA's input DC level spread from 0.19 to
+0.37 V against VCM near 0.28 V, because the CMFB's loop gain is kept low for
+its phase margin. A high level takes overdrive from the switches, so the
+model's gain spreads from 22.0 to 26.1 dB over the ten seeds, and the low IIP2
+seeds are mostly the high ones. The macro bench runs without mismatch and
+does not see this spread.
+
+Attempts, each run as model_iip2 over the ten seeds at tt on a copy of the
+design (``signoff sim``; the OTA from its schematic in attempts 2 to 4, whose
+own baseline gives 26.9 to 48.6 dBm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - worst of 10 at tt
+     - what else moved
+   * - as built
+     - extracted OTA
+     - 23.3 dBm
+     -
+   * - 1
+     - Rf at four times the area (4u/22u), for half the mismatch
+     - 23.7 dBm
+     - nothing else
+   * - 2
+     - CMFB sense resistors and capacitors on the TIA inputs, so the loop
+       holds the input level and the sense mismatch sees no differential
+       voltage
+     - 33.9 dBm
+     - common-mode phase margin 38.2 degrees at tt, under its 50 degree row
+   * - 3
+     - attempt 2 with the CMFB degeneration resistor doubled
+     - 29.9 dBm
+     - phase margin back to 66.8 degrees, input level 0.29 to 0.43 V
+   * - 4
+     - sense resistors on the inputs, sense capacitors on the outputs at four
+       times the area
+     - 30.8 dBm
+     - phase margin 77.7 degrees
+
+Input resistors of 200 and 400 ohm from each TIA input to VCM were also tried
+for a low common-mode input impedance. VCM is a resistor divider in the bias
+block and moved from 0.04 to 0.52 V, and the gain fell to 3.6 dB in one
+seed, so that path was dropped.
+
+The row needs about 20 dB more at the worst seed. The analysis points at the
+TIA: its differential-to-common-mode conversion at the IF and its input
+level under mismatch, which both come from a CMFB with low loop gain sensing
+the outputs. A common-mode loop on the inputs with enough gain at 10 MHz and
+the phase margin to go with it, or a VGB that follows the ring's actual DC
+level, is a redesign of the drawn OTA and the bias block, and it stays open
+in signoff/pending with the figures above.
