@@ -6,6 +6,58 @@ single-ended isolation (iso_db), which is the least LO at the ring's IF
 nodes. It is held at every corner and seed by bench/trim_code.sp, which
 the sweep writes.
 
+Sizing
+------
+
+Each bit is a whole number of unit pMOS varactors (7.1u/0.5u, two fingers)
+with the gate on LOM and source and drain on the bit's control node, which an
+inverter on VDDA drives to a rail. Each unit has its own 0.49 pF cap_cmim
+(18u x 18u at 1.50 fF/um2) from the control node to VSS as its RF ground, so
+the bits stay in exact binary ratio at 5.8 GHz. The unit is 44 fF inverted
+(control at VDDA) and 11 fF depleted (control at VSS), flat for 0.4 V either
+way, so the LO swing on LOM does not move it.
+
+- In series with its 0.487 pF ground the unit is 44 x 487 / 531 = 40.4 fF on
+  and 11 x 487 / 498 = 10.8 fF off, a step of 29.6 fF.
+- The four bits hold 1 + 2 + 4 + 8 = 15 units, 444 fF of range above a fixed
+  161 fF of depleted units.
+- The sweep below gives 7.8 degrees over the range, about 0.019 degree a fF
+  at LOM. The 8 degrees planned would need 426 fF, and the 0.6 degree limit
+  on a step allows up to 32 fF a unit.
+
+The trim_bank bench reads the LOM capacitance at 5.8 GHz for every code on
+the extracted bank (``signoff run signoff/trim_bank.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Arithmetic
+     - tt
+     - ss
+     - ff
+   * - Mean step, one unit (fF)
+     - 29.6
+     - 27.7
+     - 27.5
+     - 27.8
+   * - Code 15, every unit depleted (fF)
+     - 161
+     - 205
+     - 205
+     - 206
+   * - Smallest step (mean steps)
+     - 1
+     - 0.998
+     - 0.999
+     - 0.998
+
+The extracted step is 6 % under the arithmetic, which we have not explained,
+and 15 of them make 415 fF, short of the 426 fF that 8 degrees needs. Code 15
+sits 44 fF over the depleted units, which is the fixed capacitance of the
+drawn LOM tree. The bank is monotonic, and its smallest step is 0.998 of the
+mean at worst.
+
 Sweep
 -----
 

@@ -1,0 +1,159 @@
+IF amplifier
+============
+
+The quad's IF current goes into a fully differential transimpedance stage.
+The OTA is a two-stage Miller amplifier with a pMOS input pair in weak
+inversion, whose wells sit on their common source, and an nMOS second stage.
+Resistive CMFB senses the outputs through two 25 kohm rppd resistors and
+compares their midpoint with VCM in its own split-tail error amplifier, which
+sets the first-stage sinks. Around the OTA, rppd resistors Rf and cap_cmim
+capacitors Cf close the loop, each IF node has 2 pF of Cif to VSS, and
+transmission gates short Cf and the outputs while if_rst_n is low. Every
+current is a ratio of the bias block's 10 uA (at tt), mirrored by pMOS of
+L = 0.4 um.
+
+Sizing
+------
+
+Values of the kit's devices below are operating points of a single device
+or resistor at each corner, from the kit's models in ngspice. Rs/2 is the
+50 ohm half of the RF source.
+
+**Feedback resistor.** In HOLD, the ring passes the RF source straight to
+the TIA, and the gain from the source voltage to the differential output is
+Rf / (Rs/2 + Ron). When the ring switches, the fundamental of the commutation
+scales this by 2/pi. Rf is rppd 2u/11u, which is 1457 ohm at tt, 1586 ohm at
+ss and 1327 ohm at ff:
+
+- HOLD at tt: 1457 / (50 + 33.7) = 17.4, which is 24.8 dB.
+- Converting at tt: 2/pi x 17.4 = 11.1, which is 20.9 dB from the source
+  voltage, inside the planned 18 to 22 dB.
+- Converting at ss: 2/pi x 1586 / (50 + 68.2) = 8.5, which is 18.6 dB.
+
+The comment beside Rf in spice/tia.spice gives 1.3 kohm. The kit's rppd
+gives 1457 ohm for that geometry at tt, and the arithmetic here uses that.
+
+**Bandwidth.** Cf is cap_cmim 10u x 10u, 0.15 pF by area, so Rf Cf is
+219 ps against Cif (Rs/2 + Ron) of 168 ps at tt. Far above both corners the
+noise gain tends to 1 + Cif/Cf = 14.3, against 18.4 at low frequency, so the
+feedback factor changes by under 30 % up to the crossover. The noise gain is
+taken as 1 + Rf / (Rs/2 + Ron), and the closed-loop bandwidth as the loaded
+GBW over it. For 40 MHz the OTA needs:
+
+- tt: 1 + 1457 / 83.7 = 18.4, so 736 MHz of GBW.
+- ss: 1 + 1586 / 118.2 = 14.4, so 577 MHz.
+- ff: 1 + 1327 / 75.9 = 18.5, so 739 MHz.
+
+The need is largest at tt and ff, but the OTA's GBW is smallest at ss, where
+the bias current is 6.1 uA against 10.3 uA at tt. A 40 MHz bandwidth costs
+0.26 dB at 10 MHz for a single pole, inside the 0.3 dB target.
+
+**Input pair.** The tail is 40 units, 400 uA at tt. At 200 uA a side the
+400u/0.5u pair has gm = 3.69 mS, a gm/ID of 18.5, with Vsg 0.41 V. The Miller
+capacitor is cap_cmim 16.3u x 16.3u, 0.40 pF at 1.50 fF/um2. Unloaded, the
+GBW would be 3.69 mS / (2 pi x 0.40 pF) = 1.47 GHz. The loop bench measures
+0.92 GHz loaded at tt, 0.63 of that, and we have not broken down the loss by
+hand.
+
+**VCM window at ss.** The TIA holds its inputs and outputs at VCM. At ss
+(1.08 V, -40 C) the two limits are:
+
+- Upper: the pair needs VCM at most VDDA - Vsg - Vdsat(tail) = 1.08 - 0.49
+  - 0.175 = 0.415 V. The 0.49 V is the pair's Vsg at 200 uA at ss, an upper
+  bound for the 122 uA it carries there.
+- Lower: the second stage needs its output, VCM less the 0.1 V swing, at
+  least its Vdsat (0.103 V cold) plus 30 mV, so VCM at least 0.233 V.
+
+VCM is held at 0.28 V, inside the window. The lower edge binds at ff, where
+the driver's Vdsat is 0.149 V hot: 0.279 V is needed, and the output common
+mode there is 0.283 V, which leaves 34 mV. This matches the loop bench's
+triode margin at ff (34.1 mV). The crossings of the ranges bring it down to
+11.3 mV, which is an open item.
+
+**Supply current.** The OTA holds 40 (tail) + 2 x 2 (pull-ups) + 2 x 50
+(loads) + 2 x 4 (CMFB tails) + 1 (diode) = 153 units of the bias current,
+1.53 mA at 10 uA. The bias block adds 8 units, so the loop bench's circuit
+holds 161. With the startup bench's bias currents (10.34, 6.09 and 16.18 uA)
+that is 1.66 mA at tt, 0.98 mA at ss and 2.61 mA at ff.
+
+Results
+-------
+
+Figures from the CI sign-off run (``signoff run signoff/macdor.toml``, bench
+loop, and bench macro for the gain), on the extracted OTA and quad with the
+other blocks as schematics. The row's own configuration (``signoff run
+signoff/ota.toml``) has the OTA extracted and the quad as schematic, and its
+differential phase margin is 91.2, 85.9 and 92.2 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Arithmetic
+     - tt
+     - ss
+     - ff
+   * - HOLD gain from the source (dB)
+     - 24.8, 22.6, 24.9
+     - 23.60
+     - 21.07
+     - 23.61
+   * - Conversion gain from the RF pins (dB, the gain row)
+     -
+     - 23.65
+     - 24.94
+     - 22.69
+   * - Conversion gain from the source voltage (dB)
+     - 20.9, 18.6, 20.9
+     - 18.9
+     - 19.9
+     - 17.9
+   * - Loaded GBW (MHz)
+     - at least 736, 577, 739
+     - 923
+     - 715
+     - 1110
+   * - Closed-loop bandwidth (MHz)
+     - 50.1, 49.6, 60.0
+     - 53.7
+     - 56.6
+     - 70.2
+   * - DC gain with its feedback load (dB)
+     - at least 50
+     - 50.1
+     - 52.4
+     - 47.8
+   * - Phase margin, differential and common mode (deg)
+     - at least 55 and 50
+     - 91.0, 74.4
+     - 85.6, 76.3
+     - 91.9, 72.9
+   * - Supply current of the OTA and bias (mA)
+     - 1.66, 0.98, 2.61
+     - 1.70
+     - 0.98
+     - 2.69
+   * - Triode margin with 0.1 V swing (mV)
+     - at least 30
+     - 69.7
+     - 80.4
+     - 34.1
+
+The source-referred conversion gain is the IF amplitude over the 8.94 mV
+source voltage of the macro bench. The predicted bandwidth is the measured
+GBW over the noise gain.
+
+Where the arithmetic and the benches disagree:
+
+- The HOLD gain is 1.2 dB under Rf / (Rs/2 + Ron) at tt and 1.5 dB at ss. The
+  OTA's finite loop gain (50 dB over a noise gain of 18.4) accounts for
+  0.5 dB. We have not found the rest.
+- The converting gain from the source voltage is 2.0 dB under 2/pi times the
+  HOLD arithmetic at tt. At ss the bench is 1.3 dB over it. The 2/pi factor
+  assumes square commutation into an ideal virtual ground at every LO
+  harmonic, and neither holds with a sine drive about VGB and 2 pF of Cif. We
+  have not worked this out by hand.
+- The supply current is 2 % over the count at tt and 3 % at ff, which the
+  output conductance of the L = 0.4 um mirrors can explain. The OTA's 1.9 mA
+  target is missed at ff (2.69 mA with the bias), because the bias current
+  moves from 6.1 to 16.2 uA over the corners.
