@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := quad trim_bank ota
 
-.PHONY: all deps build layout extract typ wake trim-sweep crossings seeds test signoff clean
+.PHONY: all deps build layout extract typ wake trim-sweep model crossings seeds seeds-iip2 test signoff datasheet clean
 
 all: build
 
@@ -39,6 +39,13 @@ wake: deps build
 trim-sweep: deps build
 	$(PYTHON) scripts/trim_sweep.py
 
+# The ring model at tt from its block benches, against the core's own conversion transient
+MODEL_RUN := build/signoff/macdor.sim.model_gain/spec/model_gain/tt
+
+model: deps build
+	signoff sim signoff/macdor.toml model_gain --corner tt
+	$(PYTHON) -m macdor.model --dir $(MODEL_RUN) table
+
 # RUNS OUTSIDE CI
 # Each block's shortest bench at the crossings of the specification's ranges, and 300 seeds of isolation
 CROSSINGS := ff_hot_low ss_bcs ff_wcs ss_hot_low
@@ -51,6 +58,12 @@ crossings: deps build
 seeds: deps build
 	bash scripts/runs.sh signoff/macdor.toml build/runs/seeds.log tt isolation --samples 300
 
+# signoff sim exits non-zero when a seed misses the row, which this run is meant to record, so its
+# status is left to iip2_seeds.py, which fails on any seed that gave no figure
+seeds-iip2: deps build
+	-bash scripts/runs.sh signoff/macdor.toml build/runs/seeds_iip2.log tt model_iip2 --samples 300
+	$(PYTHON) scripts/iip2_seeds.py build/signoff/macdor.sim.model_iip2/spec/model_iip2 doc/iip2_seeds.csv
+
 # TESTS
 test: deps build
 	$(PYTHON) -m pytest -q tests
@@ -59,6 +72,11 @@ test: deps build
 # SIGN-OFF
 signoff: build
 	set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
+
+# DATASHEET
+# From the last sign-off run's tables and records
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -43,8 +43,10 @@ the revised plan follow in their own tables.
      - blocks model_agreement
      - TIA budget as closed-loop bandwidth of at least 40 MHz at ss; the model
        takes the TIA's complex transimpedance at 10 MHz from an AC bench.
-     - loop bench prints f3db_mhz at every corner; the model and its tests
-       are not built yet
+     - loop bench prints f3db_mhz at every corner; model_gain agrees with the
+       core's transient within 0.10 dB at tt, ss and ff; model tests: an
+       amplifier of gain 10^12 gives 2/pi, a loop gain of 2 at -90 degrees
+       costs 0.969 dB (doc/model.rst)
    * - R4
      - Without mismatch the differential LO at the IF nodes is zero at every
        code, so a sweep of differential isolation picks an arbitrary code.
@@ -92,7 +94,10 @@ the revised plan follow in their own tables.
      - READY decoded from the state register with if_rst_n, and bias_en the
        inverse of PD, so READY high means bias on and IF released; PD high
        while VDDD ramps; HOLD changed only while PD is high (D4).
-     - Icarus self-checking bench and reset test
+     - Icarus self-checking bench against a reference model of the sequence,
+       with every state code deposited with PD low, a start from X with PD
+       high and PD glitches during READY; reset test; planted fault
+       ready_one_bit caught
    * - R10
      - With VDDA at 1.32 V and VDDD at 1.08 V in power-down, a VDDD-high
        enable into a VDDA inverter leaks through its pMOS.
@@ -104,8 +109,9 @@ the revised plan follow in their own tables.
      - The worst of 30 mismatch draws lands 7 to 11 dB below the median.
      - costs margin
      - Isolation and IIP2 budgeted as the worst of 10 seeds at tt.
-     - 300-seed run of isolation at tt (make seeds, doc/trim.rst); model_iip2
-       is not built yet
+     - 300-seed runs at tt of isolation (make seeds, doc/trim.rst) and of
+       model_iip2 (make seeds-iip2, doc/model.rst): IIP2's worst of ten lies
+       7 to 14 dB under the median of 35.9 dBm
    * - R12
      - The crossing of fast and hot at low supply was never run.
      - procedural

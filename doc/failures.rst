@@ -140,3 +140,35 @@ schematic or the extracted core, as stated.
 - Open: the trim bank spans 7.8 degrees on the extracted core against 8. The
   drawn LOM tree adds about 48 fF of fixed capacitance against the 12 fF
   that the schematic estimated (make trim-sweep).
+
+Model and sequencer flow
+------------------------
+
+Each failure below was met while the ring model and the sequencer's flow
+were built, in development runs of the named bench with ``signoff sim`` on
+the extracted core at tt, unless stated.
+
+- The model first gave 29.0 dB against the transistors' 23.6 dB. It took the
+  gate voltage against VSS for the switch law, which is against the channel.
+  With the channel at the TIA's input level it gave 24.3 dB.
+- The remaining 0.7 dB came from the LO. The balun bench loaded the quad
+  without the core's 8 fF of wire on each gate net, and the Marchand is
+  sharp enough that this took 5 % off the gate swing (0.575 against 0.544 V
+  in the core). bench/lo_path.sp and the model's balun deck now carry that
+  load, and the balun bench gives 0.550 and 0.539 V at tt.
+- The TIA bench alone sat its inputs at 0.290 V with VCM at 0.274 V, while
+  the core has 0.297 and 0.282 V, because the RF pins' 50 kohm bias
+  resistors reach the IF nodes through the ring and load the VCM divider.
+  The model's TIA deck now holds them, and the model agrees within 0.1 dB at
+  every corner.
+- IIP2 misses its row, 23.3 dBm at the worst of 10 seeds at tt against
+  40 dBm. The TIA's differential-to-common-mode conversion at the IF sets it.
+  Four attempts are recorded in doc/model.rst. Resistors from the TIA inputs
+  to VCM, tried for a low common-mode input impedance, pulled the VCM
+  divider from 0.04 to 0.52 V over ten seeds and were dropped.
+- The platform's power grid stopped the sequencer's flow with PDN-0185 on a
+  core this small. flow/pdn.tcl draws Metal1 rails with TopMetal1 stripes,
+  which are the supply pins.
+- The first sequencer bench set its own N_BIAS and N_SETTLE, so a changed
+  default in the RTL went unseen. It now takes the RTL's defaults, and
+  N_BIAS = 8 gives 78 failures.
