@@ -74,8 +74,13 @@ signoff: build
 	set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
 # DATASHEET
-# From the last sign-off run's tables and records
-datasheet:
+# From the last sign-off run's tables and records; a clone without one runs the sign-off first
+SIGNOFF_TABLES := $(patsubst signoff/%.toml,build/signoff/%/spec/table.md,$(SIGNOFF_CONFIGS))
+
+$(SIGNOFF_TABLES):
+	$(MAKE) signoff
+
+datasheet: $(SIGNOFF_TABLES)
 	$(PYTHON) scripts/datasheet.py
 
 clean:

@@ -41,7 +41,7 @@ single resonator would need QL under 2.8, and QL = 1.9 leaves a band of
 +-9 % about the centre. The cap_cmim corners move each capacitor by 10 %,
 which would move a resonance tuned by cap_cmim alone by 5 %, and the
 6.15 GHz edge would then sit about 11 % from the centre, outside that bound.
-The bench keeps S11 under -12.9 dB at both edges at every corner, better than
+The bench keeps S11 under -11.6 dB at both edges at every corner, better than
 the single-resonator bound. Part of the tuning capacitance is the quad's MOS
 gates, which do not follow the cap_cmim corners, and the coupled primary and
 secondary widen the band, but we have not worked the coupled network out by
@@ -49,8 +49,8 @@ hand.
 
 **Gate drive.** 0 dBm available is 1 mW. If all of it reached the two
 secondaries' 871 ohm, each gate would swing sqrt(1 mW x 871 ohm) = 0.93 V
-peak at tt. The bench reads 0.57 V, so the secondaries' loads take
-(0.57/0.93)^2 = 37 % of the available power while S11 is -21 dB at
+peak at tt. The bench reads 0.545 V, so the secondaries' loads take
+(0.545/0.93)^2 = 34 % of the available power while S11 is -17.7 dB at
 5.8 GHz. The rest goes into the primary windings, the DC block and the trim
 bank's varactors, which we have not split by hand. The target is 0.5 V peak
 at tt and 0.42 V at ss and ff, with the quad as load.
@@ -61,11 +61,11 @@ at tt and 0.42 V at ss and ff, with the quad as load.
 Results
 -------
 
-From the balun bench at each corner (``signoff sim signoff/macdor.toml balun
---corner tt``, ss and ff), with the trim code at 8, the trim bank and quad
-extracted and the balun and lo_bias as schematics. VGB is a 0.73 V source,
-RF and IF nodes of the quad sit at VCM through the source and TIA input
-resistances, and each IF node has 2 pF.
+From the balun bench at each corner (``signoff sim`` of bench balun at tt, ss
+and ff), with the trim code at 8, the trim bank and quad extracted and the
+balun and lo_bias as schematics. VGB is a 0.73 V source, RF and IF nodes of
+the quad sit at VCM through the source and TIA input resistances, each IF
+node has 2 pF, and each gate net carries the core's 8 fF wire load.
 
 .. list-table::
    :header-rows: 1
@@ -77,24 +77,24 @@ resistances, and each IF node has 2 pF.
      - ff
    * - S11 at 5.45, 5.8 and 6.15 GHz (dB)
      - under -10
-     - -20.0, -21.2, -13.7
-     - -19.8, -23.6, -13.3
-     - -19.8, -17.8, -13.0
+     - -20.3, -17.7, -12.1
+     - -21.7, -18.8, -11.7
+     - -18.4, -15.5, -11.6
    * - Gate amplitude, LOP and LON (V peak)
      - 0.5 at tt, 0.42 at ss and ff
-     - 0.576, 0.572
-     - 0.557, 0.572
-     - 0.593, 0.564
+     - 0.550, 0.539
+     - 0.532, 0.539
+     - 0.566, 0.533
    * - Phase error from 180 degrees at code 8 (deg)
      -
-     - -0.03
-     - -0.15
-     - 0.36
+     - 0.60
+     - 0.46
+     - 0.96
    * - Amplitude error at code 8 (dB)
      -
-     - 0.07
-     - -0.22
-     - 0.44
+     - 0.17
+     - -0.11
+     - 0.52
    * - LOM (mV)
      - within 1
      - 0.13
@@ -102,11 +102,11 @@ resistances, and each IF node has 2 pF.
      - 0.66
 
 The isolation bench, with the whole core as load and VGB from the bias
-block, reads 0.58 degree of phase error at code 8 at tt (trim note). The
-balun bench loads the gates differently, with VGB from a source and the IF
-nodes held through 1 kohm rather than by the TIA, and its phase error is not
-the one that sets the isolation.
+block, reads 0.58 degree of phase error at code 8 at tt (trim note), close to
+the balun bench's 0.60 degree. Without the 8 fF wire load the balun bench
+read 5 % more swing and -0.03 degree, so the gate nets' wiring matters at
+this level (doc/failures.rst).
 
 The upper band edge binds the match at every corner, and ff has the least
-margin (3.0 dB). The gate amplitude clears its target by 0.07 V at tt and
-0.14 V at ss and ff.
+margin (1.6 dB). The gate amplitude clears its target by 0.04 V at tt and
+0.11 V at ss and ff.

@@ -55,14 +55,21 @@ clocks: the sign-off run gave 23.650 dB at tt, and the same deck at reltol
 margin to the 0.1 dB rule is small, so a change of the macro's circuit or
 record window wants this check again.
 
+The model's own core transient (bench/model_core.sp) takes the macro's
+settings. At tt it gave 23.647 dB, and the same deck at reltol 1e-4 gave
+23.652 dB, in 52 against 56 CPU seconds, since the 4 ps ceiling sets the step
+in both.
+
 The supply deck runs at reltol 1e-3 too. At tt it gave 1.7027 mA, and the same
-deck at reltol 1e-4 gave 1.7030 mA.
+deck at reltol 1e-4 gave 1.7030 mA. That check was made with the Yosys netlist
+of the sequencer, before the routed netlist replaced it.
 
 Budget
 ------
 
 The README gives each bench's CPU time at its slowest corner from one CI run
-on a clean clone, pinned to two cores. That run took 16.1 minutes of wall
-time and 30.4 CPU minutes in all, against the first cut's 255 CPU minutes
-and the budget's 175. The macro bench is the largest at 3.5 CPU minutes a
-run, where the first cut took about 44 a corner.
+on a clean clone, pinned to two cores. That run, with the model benches, the
+sequencer's stock flow and four planted faults, took 27.0 minutes of wall
+time and 48.4 CPU minutes in all, against the first cut's 255 CPU minutes
+and the budget's 175. The macro bench is the largest at 4.0 minutes a run,
+where the first cut took about 44 a corner.

@@ -91,7 +91,7 @@ Agreement
 The balun first saw the quad without the core's wire load and gave 5 % more
 gate swing than the core, which put the model 0.7 dB high at tt. With the
 wire load in the balun deck the model agrees within 0.1 dB
-(``signoff sim`` of model_gain, extracted core, no mismatch):
+(model_gain in the CI run of commit ab96850, extracted core, no mismatch):
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +114,8 @@ wire load in the balun deck the model agrees within 0.1 dB
      - 0.007
 
 The transistors' figures match the macro bench's gain after READY (23.65,
-24.94 and 22.69 dB). model_gain takes about 1.2 CPU minutes a corner, most of
-it the core transient, and model_iip2 about 9 CPU seconds a seed.
+24.94 and 22.69 dB). model_gain takes about one CPU minute a corner, most of
+it the core transient, and model_iip2 about 8 CPU seconds a seed.
 
 The second-order part was checked once against two-tone transients of the
 core at tt without mismatch: bench/model_core.sp with the RF source replaced by
@@ -159,7 +159,8 @@ IIP2 misses its row. The 300 seeds of model_iip2 at tt (``make seeds-iip2``,
 doc/iip2_seeds.csv) give a median of 35.9 dBm, a tenth percentile of
 28.1 dBm and a worst of 21.6 dBm, and 32 % of the seeds reach 40 dBm. The
 worst of ten seeds, taken over the 30 groups of ten, lies between 21.6 and
-31.3 dBm. The CI figures at each corner are in the README.
+31.3 dBm. In CI the worst of the ten seeds is 23.3, 23.8 and 24.2 dBm at tt,
+ss and ff.
 
 The model shows where the product comes from. Replacing each mismatched part
 of one seed with its average (seed 4 at tt, 23.3 dBm) gives 25.6 dBm with the

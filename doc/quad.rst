@@ -33,9 +33,9 @@ same test gives 68.2 ohm, because the gate drive falls by 0.12 V while the
 threshold rises. In operation the gate swings about VGB rather than sitting at
 VDDA. The peak gate drive above VCM is VGB - VCM plus the gate amplitude:
 
-- tt: 0.461 V + 0.572 V = 1.03 V, against 0.92 V in the Ron test.
-- ss: 0.565 V + 0.557 V = 1.12 V, against 0.80 V.
-- ff: 0.364 V + 0.564 V = 0.93 V, against 1.04 V.
+- tt: 0.461 V + 0.539 V = 1.00 V, against 0.92 V in the Ron test.
+- ss: 0.565 V + 0.532 V = 1.10 V, against 0.80 V.
+- ff: 0.364 V + 0.533 V = 0.90 V, against 1.04 V.
 
 VGB and VCM are the startup bench's (bias note) and the gate amplitudes the
 smaller of the balun bench's two (balun note). Only at ff does the ring

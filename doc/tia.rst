@@ -151,9 +151,21 @@ Where the arithmetic and the benches disagree:
 - The converting gain from the source voltage is 2.0 dB under 2/pi times the
   HOLD arithmetic at tt. At ss the bench is 1.3 dB over it. The 2/pi factor
   assumes square commutation into an ideal virtual ground at every LO
-  harmonic, and neither holds with a sine drive about VGB and 2 pF of Cif. We
-  have not worked this out by hand.
+  harmonic, and neither holds with a sine drive about VGB and 2 pF of Cif.
+  The ring model (doc/model.rst), which takes the measured gate waveforms and
+  the TIA's impedances at every LO harmonic, agrees with the transistors
+  within 0.1 dB at every corner.
 - The supply current is 2 % over the count at tt and 3 % at ff, which the
   output conductance of the L = 0.4 um mirrors can explain. The OTA's 1.9 mA
   target is missed at ff (2.69 mA with the bias), because the bias current
   moves from 6.1 to 16.2 uA over the corners.
+
+Under mismatch
+--------------
+
+The rows above run without mismatch. The model's TIA bench over ten seeds at
+tt (model_iip2) shows the input DC level spread from 0.19 to 0.37 V around
+VCM, because the CMFB's loop gain is kept low for its phase margin, and the
+Rf and CMFB sense-resistor mismatch turn the differential signal current into
+an IF-rate common-mode voltage at the inputs. Both set the ring's IIP2, which
+misses its row (doc/model.rst).

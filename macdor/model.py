@@ -41,7 +41,7 @@ class Switch:
     """Channel conductance of one switch against gate-to-channel voltage, with the channel at VCM.
 
     body is the change of conductance with channel potential at a fixed gate, which sets the switch's
-    second-order current. charge is the channel's gate capacitance when fully on."""
+    second-order current. channel is the gate-to-channel capacitance when the switch is on."""
     vgs: np.ndarray
     conductance: np.ndarray
     body: np.ndarray
@@ -315,24 +315,22 @@ class Ring:
     def gain_db(self):
         return measure.decibels(abs(self.gain()))
 
-    def dc_offset(self):
-        """Differential output at DC from the gate feedthrough mixed down by the ring, V."""
+    def _feedthrough(self):
+        """The ring solved on the DC grid with the gate feedthrough of every switch as its sources."""
         injected = {node: 0 for node in RF_NODES + IF_NODES}
         for name, (rf, intermediate, _) in RING.items():
             current = self.charge_current(name)[HARMONICS:3 * HARMONICS + 1]
             injected[rf] = injected[rf] + current
             injected[intermediate] = injected[intermediate] + current
-        solved = self.solve(DC_PROXY, injected=injected)
-        return float(np.real(solved["output"]))
+        return self.solve(DC_PROXY, injected=injected)
+
+    def dc_offset(self):
+        """Differential output at DC from the gate feedthrough mixed down by the ring, V."""
+        return float(np.real(self._feedthrough()["output"]))
 
     def lo_leakage_db(self):
         """Smaller gate amplitude over larger IF-node amplitude at the LO, as the isolation bench takes it."""
-        injected = {node: 0 for node in RF_NODES + IF_NODES}
-        for name, (rf, intermediate, _) in RING.items():
-            current = self.charge_current(name)[HARMONICS:3 * HARMONICS + 1]
-            injected[rf] = injected[rf] + current
-            injected[intermediate] = injected[intermediate] + current
-        solved = self.solve(DC_PROXY, injected=injected)
+        solved = self._feedthrough()
         leak = max(abs(solved[node][HARMONICS + 1]) for node in IF_NODES)
         gate = min(abs(self.drive.lop[1]), abs(self.drive.lon[1]))
         return measure.decibels(gate / max(leak, 1e-18))

@@ -96,7 +96,7 @@ def test_source_follows_the_drawn_blocks():
     rows = case_rows()
     assert rows["gain"]["source"] == "extracted quad"
     assert rows["bias_startup"]["source"] == "schematic"
-    assert rows["iip2"]["source"] == "model"
+    assert rows["iip2"]["source"] == "model, from extracted blocks"
 
 
 # MISSING OR GARBLED INPUT
