@@ -223,6 +223,13 @@ for a low common-mode input impedance. VCM is a resistor divider in the bias
 block and moved from 0.04 to 0.52 V, and the gain fell to 3.6 dB in one
 seed, so that path was dropped.
 
+Two what-ifs on the same ten seeds bound a fix, in the model alone. With the
+TIA's asymmetric part of Z cut to a tenth, the worst seed reaches 34.7 dBm
+(median 48.1 dBm), because the switches and the balun then set it. With the
+gates' DC level following the TIA's input level, so that every seed keeps the
+typical overdrive, the gain spread closes (23.4 to 24.4 dB) but IIP2 moves by
+at most 5 dB either way.
+
 The row needs about 20 dB more at the worst seed. The analysis points at the
 TIA: its differential-to-common-mode conversion at the IF and its input
 level under mismatch, which both come from a CMFB with low loop gain sensing

@@ -20,6 +20,7 @@ The figures below come from the CI run described under Simulation cost (`signoff
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
+| whole macro at typical: PD falls, READY rises, RF at LO + 10 MHz converts | >= 10 dB | 23.6 dB | tt only | macro |
 | conversion gain, RF pins to IF pins, RF at LO + 10 MHz | >= 10 dB | 23.6 dB | 22.7 dB (ff) | macro |
 | wake-up, PD falling to READY with the IF within 1 % | <= 1 us | 0.470 us | 0.470 us (ss) | wake |
 | power-down current, larger of HOLD low and high | <= 2 uA | 0.008 uA | 0.265 uA (ff) | powerdown |
