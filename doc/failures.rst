@@ -172,3 +172,9 @@ the extracted core at tt, unless stated.
 - The first sequencer bench set its own N_BIAS and N_SETTLE, so a changed
   default in the RTL went unseen. It now takes the RTL's defaults, and
   N_BIAS = 8 gives 78 failures.
+- The kit's KLayout DRC of the routed sequencer crashed in one CI run (signal
+  11 while KLayout freed its deep-mode shape store, after the checks had
+  run), which left the three flow rows without a figure. The deck now runs
+  flat on one thread, and its exit status is read together with its log,
+  since the deck's script exits 1 for violations and for failures alike. A
+  Metal1 sliver planted in a copy of the routed GDS gives one marker.

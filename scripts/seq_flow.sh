@@ -49,10 +49,17 @@ done
 
 # DRC
 # The kit's KLayout deck, main and extra rules. Density is left out, because metal fill is added at
-# the macro's top level.
+# the macro's top level. KLayout runs flat on one thread: in deep mode with a thread a core it
+# crashed once while freeing its shape store, after the checks had run. The deck's script exits 1
+# both when it finds violations and when it fails, so only its own violation message lets the
+# markers be counted.
+drc_status=0
 "$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" --path="$results/6_final.gds" \
-  --topcell=macdor_seq --run_dir="$work/drc" --no_density --mp=1 > "$work/drc.log" 2>&1 \
-  || fail "the kit's DRC failed; see $work/drc.log"
+  --topcell=macdor_seq --run_dir="$work/drc" --no_density --mp=1 --density_thr=1 --run_mode=flat \
+  > "$work/drc.log" 2>&1 || drc_status=$?
+if [ "$drc_status" -ne 0 ] && ! grep -q 'Violations were detected in the layout' "$work/drc.log"; then
+  fail "the kit's DRC failed; see $work/drc.log"
+fi
 
 # DESIGN FIGURES
 # For the log only, not judged
