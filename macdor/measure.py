@@ -260,18 +260,23 @@ def command_startup(args):
     report({"start_us": seconds * 1e6, "ibias_ua": final * 1e6})
 
 
+def conversion(record, rf_frequency, if_frequency, start):
+    """Differential RF at the pins and differential IF over one whole IF period from start, as peak amplitudes."""
+    time = column(record, "time")
+    stop = start + 1 / if_frequency
+    rf = tone(time, column(record, "rfp") - column(record, "rfn"), rf_frequency, start, stop)
+    intermediate = tone(time, column(record, "ifp") - column(record, "ifn"), if_frequency, start, stop)
+    if abs(rf) < RF_FLOOR:
+        raise MeasureError(f"no RF at the RF pins: {abs(rf) * 1e6:.3g} uV at {rf_frequency:.6g} Hz")
+    return abs(rf), abs(intermediate)
+
+
 def command_gain(args):
     record = _record(args.dir, args.record)
-    time = column(record, "time")
-    ready_at = first_rise(time, column(record, "ready"), args.vddd / 2)
-    start = ready_at + args.delay
-    stop = start + 1 / args.if_frequency
-    rf = tone(time, column(record, "rfp") - column(record, "rfn"), args.rf_frequency, start, stop)
-    intermediate = tone(time, column(record, "ifp") - column(record, "ifn"), args.if_frequency, start, stop)
-    if abs(rf) < RF_FLOOR:
-        raise MeasureError(f"no RF at the RF pins: {abs(rf) * 1e6:.3g} uV at {args.rf_frequency:.6g} Hz")
-    report({"gain_db": decibels(abs(intermediate) / abs(rf)), "ready_us": (ready_at - args.pd_fall) * 1e6,
-            "vrf_mv": abs(rf) * 1e3, "vif_mv": abs(intermediate) * 1e3})
+    ready_at = first_rise(column(record, "time"), column(record, "ready"), args.vddd / 2)
+    rf, intermediate = conversion(record, args.rf_frequency, args.if_frequency, ready_at + args.delay)
+    report({"gain_db": decibels(intermediate / rf), "ready_us": (ready_at - args.pd_fall) * 1e6,
+            "vrf_mv": rf * 1e3, "vif_mv": intermediate * 1e3})
 
 
 def command_isolation(args):

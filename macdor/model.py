@@ -495,14 +495,9 @@ def read_amplifier(folder, log="model_tia.log"):
 def transistor_gain_db(folder, record="core.txt", start=40e-9):
     """Gain of the core's own transient, RF pins at LO plus IF to the IF output, over one whole IF period."""
     data = _record(folder, record)
-    time = data["time"]
-    stop = start + 1 / F_IF
     try:
-        rf = measure.tone(time, measure.column(data, "rfp") - measure.column(data, "rfn"), F_LO + F_IF, start, stop)
-        intermediate = measure.tone(time, measure.column(data, "ifp") - measure.column(data, "ifn"), F_IF, start, stop)
-        if abs(rf) < measure.RF_FLOOR:
-            raise ModelError(f"no RF at the RF pins: {abs(rf) * 1e6:.3g} uV")
-        return measure.decibels(abs(intermediate) / abs(rf))
+        rf, intermediate = measure.conversion(data, F_LO + F_IF, F_IF, start)
+        return measure.decibels(intermediate / rf)
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
 
