@@ -1,18 +1,6 @@
 MACDOR loop: IF amplifier loop gain and operating point in HOLD
 .include ../spice/tia.spice
 
-* VDSAT ESTIMATES
-* Device probes do not survive the renumbering of an extracted netlist, so the triode margin uses node voltages
-* against PSP vdss read at each corner's operating point, rounded up by 5 mV and picked by temperature
-bvdtail vdsat_tail 0 v = temper < 0 ? 0.175 : temper > 56 ? 0.227 : 0.205
-bvdpair vdsat_pair 0 v = temper < 0 ? 0.109 : temper > 56 ? 0.155 : 0.134
-bvdpull vdsat_pullup 0 v = temper < 0 ? 0.175 : temper > 56 ? 0.227 : 0.205
-bvdsink vdsat_sink 0 v = temper < 0 ? 0.124 : temper > 56 ? 0.183 : 0.155
-bvddrv vdsat_driver 0 v = temper < 0 ? 0.103 : temper > 56 ? 0.149 : 0.128
-bvdload vdsat_load 0 v = temper < 0 ? 0.175 : temper > 56 ? 0.227 : 0.205
-bvdctail vdsat_cmfb_tail 0 v = temper < 0 ? 0.175 : temper > 56 ? 0.227 : 0.205
-bvdcpair vdsat_cmfb_pair 0 v = temper < 0 ? 0.130 : temper > 56 ? 0.181 : 0.159
-
 * SUPPLY AND CONTROLS
 vsup vdda 0 {vdd}
 ven ens 0 {vddd}
@@ -49,7 +37,8 @@ cln outn 0 0.5p
 rl outp outn 20k
 
 .control
-save vdsat_tail vdsat_pair vdsat_pullup vdsat_sink vdsat_driver vdsat_load vdsat_cmfb_tail vdsat_cmfb_pair
+* Every node is kept, because the triode margin needs the voltage at each gate of the OTA
+save all
 save vdda vcm vcmota otap otan outp outn ifqp ifqn vsup#branch vprobep#branch
 save xota.sense xota.tail xota.stagep xota.stagen xota.cmfb_tail1 xota.cmfb_tail2 xota.cmfb_gate xota.dump
 
@@ -61,25 +50,12 @@ let idd_ma = -1000*i(vsup)
 print vcm_v ocm_v idd_ma
 
 * TRIODE MARGIN
-* Diodes and switches are left out. The outputs take 0.1 V of swing each way
-let stage_hi = (v(xota.stagep) + v(xota.stagen) + abs(v(xota.stagep) - v(xota.stagen)))/2
-let stage_lo = (v(xota.stagep) + v(xota.stagen) - abs(v(xota.stagep) - v(xota.stagen)))/2
-let out_hi = (v(otap) + v(otan) + abs(v(otap) - v(otan)))/2
-let out_lo = (v(otap) + v(otan) - abs(v(otap) - v(otan)))/2
-let margin = vector(10)
-let margin[0] = v(vdda) - v(xota.tail) - v(vdsat_tail)
-let margin[1] = v(xota.tail) - stage_hi - v(vdsat_pair)
-let margin[2] = v(vdda) - stage_hi - v(vdsat_pullup)
-let margin[3] = stage_lo - v(vdsat_sink)
-let margin[4] = out_lo - 0.1 - v(vdsat_driver)
-let margin[5] = v(vdda) - out_hi - 0.1 - v(vdsat_load)
-let margin[6] = v(vdda) - v(xota.cmfb_tail1) - v(vdsat_cmfb_tail)
-let margin[7] = v(vdda) - v(xota.cmfb_tail2) - v(vdsat_cmfb_tail)
-let margin[8] = v(xota.cmfb_tail1) - v(xota.cmfb_gate) - v(vdsat_cmfb_pair)
-let margin[9] = v(xota.cmfb_tail2) - v(xota.dump) - v(vdsat_cmfb_pair)
-print margin
-let triode_margin_mv = 1000*vecmin(margin)
-print triode_margin_mv
+* Extracted devices are renumbered, so the post script finds the OTA's devices by their terminals in the
+* run's netlist and takes vds and vdss from these records. Altshow gives each device under its whole name,
+* where the default table cuts names to 21 characters
+set altshow
+show all : vds vdss sdint > oppoint.txt
+print all > nodes.txt
 
 * DIFFERENTIAL LOOP
 * Tian probe driven antisymmetrically, so the half-circuit quantities give the DM return ratio

@@ -35,9 +35,13 @@ rl outp outn 20k
 
 .control
 op
-noise v(outp,outn) vrf lin 1 100k 100k
+noise v(outp,outn) vrf lin 1 100k 100k 1
 setplot noise1
 let vn_nv = 1e9*inoise_spectrum
 print vn_nv
+
+* NOISE SHARES
+* The summary holds each device's output noise in V/rtHz and its parts, and the post script adds powers
+print all > noise.txt
 .endc
 .end
