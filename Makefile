@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := quad trim_bank ota
 
-.PHONY: all deps build layout extract typ wake trim-sweep model crossings seeds seeds-iip2 test signoff datasheet clean
+.PHONY: all deps build layout extract typ wake trim-sweep model crossings seeds seeds-iip2 iip2-check test signoff datasheet clean
 
 all: build
 
@@ -63,6 +63,16 @@ seeds: deps build
 seeds-iip2: deps build
 	-bash scripts/runs.sh signoff/macdor.toml build/runs/seeds_iip2.log tt model_iip2 --samples 300
 	$(PYTHON) scripts/iip2_seeds.py build/signoff/macdor.sim.model_iip2/spec/model_iip2 doc/iip2_seeds.csv
+
+# The core's two-tone IIP2 in transistors at tt, once without mismatch and over ten seeds. Both runs share
+# one run folder, so the first run's figures are kept in its log under build/runs.
+# The seeds' status is left to iip2_seeds.py, which fails on any seed that gave no figure.
+IIP2_CHECK_RUN := build/signoff/iip2_check.sim.iip2_check/spec/iip2_check
+
+iip2-check: deps build
+	bash scripts/runs.sh bench/iip2_check.toml build/runs/iip2_check.log tt iip2_check
+	-bash scripts/runs.sh bench/iip2_check.toml build/runs/iip2_check_seeds.log tt iip2_check --samples 10
+	$(PYTHON) scripts/iip2_seeds.py $(IIP2_CHECK_RUN) doc/iip2_check.csv --log post.log --target iip2-check
 
 # TESTS
 test: deps build

@@ -91,6 +91,32 @@ def tone(time, values, frequency, start, stop):
     return 2 * np.sum(pieces) / (stop - start)
 
 
+def two_tone(plus, minus, first_frequency, second_frequency, if_frequency, start, periods=1):
+    """Fundamental (V a volt of EMF) and IF-rate second-order product (V a volt squared) from two runs
+    whose second tone has opposite signs, over whole IF periods from start."""
+    stop = start + periods / if_frequency
+    outputs, firsts, seconds = [], [], []
+    for record in (plus, minus):
+        time = column(record, "time")
+        firsts.append(tone(time, column(record, "tone1"), first_frequency, start, stop))
+        seconds.append(tone(time, column(record, "tone2"), second_frequency, start, stop))
+        outputs.append(tone(time, column(record, "ifp") - column(record, "ifn"), if_frequency, start, stop))
+        pins = tone(time, column(record, "rfp") - column(record, "rfn"), first_frequency, start, stop)
+        if abs(pins) < RF_FLOOR:
+            raise MeasureError(f"no RF at the RF pins: {abs(pins) * 1e6:.3g} uV at {first_frequency:.6g} Hz")
+    emf = abs(firsts[0])
+    if emf < RF_FLOOR or abs(seconds[0]) < RF_FLOOR:
+        raise MeasureError(f"a tone source is idle: {emf * 1e3:.4g} and {abs(seconds[0]) * 1e3:.4g} mV of EMF")
+    if abs(firsts[1] - firsts[0]) > 1e-2 * emf:
+        raise MeasureError(f"the first tone differs between the runs: {abs(firsts[0]) * 1e3:.4g} and {abs(firsts[1]) * 1e3:.4g} mV")
+    if abs(seconds[1] + seconds[0]) > 1e-2 * abs(seconds[0]):
+        raise MeasureError("the second tone is not reversed between the runs")
+    fundamental = abs(outputs[0] + outputs[1]) / 2
+    product = abs(outputs[0] - outputs[1]) / 2
+    return {"fundamental": fundamental / emf, "second": product / (emf * abs(seconds[0])),
+            "fundamental_v": fundamental, "im2_v": product, "emf_v": emf}
+
+
 def decibels(ratio):
     if not ratio > 0 or not math.isfinite(ratio):
         raise MeasureError(f"a ratio of {ratio:g} has no decibel value")
@@ -329,6 +355,19 @@ def command_larger(args):
     report({args.out: larger(first, second)})
 
 
+def command_iip2(args):
+    # macdor.model imports this module, so its intercept is imported here
+    from macdor.model import intercept_dbm
+    plus, minus = _record(args.dir, args.plus), _record(args.dir, args.minus)
+    result = two_tone(plus, minus, args.first_frequency, args.second_frequency, args.if_frequency, args.start, args.periods)
+    if result["fundamental_v"] < RF_FLOOR:
+        raise MeasureError(f"no fundamental at the IF output: {result['fundamental_v'] * 1e6:.3g} uV")
+    if result["im2_v"] == 0:
+        raise MeasureError("the two runs give the same IF output, so the record has no second-order product")
+    report({"iip2_dbm": intercept_dbm(result["fundamental"], result["second"], args.source_resistance),
+            "fund_mv": result["fundamental_v"] * 1e3, "im2_uv": result["im2_v"] * 1e6, "tone_emf_mv": result["emf_v"] * 1e3})
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m macdor.measure")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder")
@@ -376,6 +415,17 @@ def main(argv=None):
     one.add_argument("--before", type=float, default=30e-9, help="end of the window before the first step")
     one.add_argument("--after", type=float, default=230e-9, help="end of the window after the return step")
     one.set_defaults(run=command_trim_step)
+
+    one = sub.add_parser("iip2")
+    one.add_argument("--plus", default="iip2_plus.txt")
+    one.add_argument("--minus", default="iip2_minus.txt", help="the record with the second tone reversed")
+    one.add_argument("--first-frequency", type=float, default=5.81e9)
+    one.add_argument("--second-frequency", type=float, default=5.82e9)
+    one.add_argument("--if-frequency", type=float, default=10e6)
+    one.add_argument("--start", type=float, default=40e-9)
+    one.add_argument("--periods", type=int, default=1)
+    one.add_argument("--source-resistance", type=float, default=100.0)
+    one.set_defaults(run=command_iip2)
 
     one = sub.add_parser("larger")
     one.add_argument("--log", default="run.log")

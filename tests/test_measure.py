@@ -359,3 +359,85 @@ def test_bad_records_fail(case):
 
 def test_missing_record_fails_the_command():
     assert measure.main(["--dir", str(CASES), "isolation", "--record", "no_such_record.txt"]) == 2
+
+
+# TWO-TONE IIP2
+
+F_FIRST, F_SECOND, F_IF = 5.81e9, 5.82e9, 10e6
+
+
+def two_tone_record(path, first_emf, second_emf, gain, product, sign):
+    """Tones of the given EMF, the first at the pins with half its EMF, and an output of gain times the
+    first tone plus product times both tones' EMF at f2 - f1, in another phase."""
+    time = np.arange(0, 140e-9 + 0.5e-12, 1e-12)
+    tone1 = first_emf * np.sin(2 * np.pi * F_FIRST * time)
+    tone2 = sign * second_emf * np.sin(2 * np.pi * F_SECOND * time)
+    output = (gain * first_emf * np.cos(2 * np.pi * F_IF * time + 0.4)
+              + sign * product * first_emf * second_emf * np.cos(2 * np.pi * F_IF * time - 1.1))
+    return write_record(path, {"time": time, "tone1": tone1, "tone2": tone2, "rfp": 0.28 + tone1 / 4, "rfn": 0.28 - tone1 / 4,
+                               "ifp": 0.6 + output / 2, "ifn": 0.6 - output / 2})
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)}
+
+
+@pytest.mark.parametrize("plus, minus", [("iip2_plus.txt", "iip2_minus.txt"), ("iip2_minus.txt", "iip2_plus.txt")])
+def test_iip2_of_a_known_product(tmp_path, capsys, plus, minus):
+    # 15 V/V against 0.05 V/V^2 meet at 300 V of EMF, 10 log10(300^2 / 800 / 1 mW) = 50.51 dBm
+    two_tone_record(tmp_path / "iip2_plus.txt", 17.8e-3, 35.6e-3, 15.0, 0.05, 1)
+    two_tone_record(tmp_path / "iip2_minus.txt", 17.8e-3, 35.6e-3, 15.0, 0.05, -1)
+    assert measure.main(["--dir", str(tmp_path), "iip2", "--plus", plus, "--minus", minus]) == 0
+    printed = printed_figures(capsys)
+    assert printed["iip2_dbm"] == pytest.approx(10 * math.log10(300 ** 2 / 800 / 1e-3), abs=0.02)
+    assert printed["fund_mv"] == pytest.approx(15.0 * 17.8, rel=1e-3)
+    assert printed["im2_uv"] == pytest.approx(0.05 * 17.8e-3 * 35.6e-3 * 1e6, rel=1e-3)
+    assert printed["tone_emf_mv"] == pytest.approx(17.8, rel=1e-3)
+
+
+def test_iip2_follows_the_product():
+    time = np.arange(0, 140e-9 + 0.5e-12, 1e-12)
+    results = []
+    for product in (0.05, 0.1):
+        records = []
+        for sign in (1, -1):
+            tone1 = 17.8e-3 * np.sin(2 * np.pi * F_FIRST * time)
+            tone2 = sign * 17.8e-3 * np.sin(2 * np.pi * F_SECOND * time)
+            output = 15.0 * 17.8e-3 * np.cos(2 * np.pi * F_IF * time) + sign * product * 17.8e-3 ** 2 * np.sin(2 * np.pi * F_IF * time)
+            records.append(record_of(time, {"tone1": tone1, "tone2": tone2, "rfp": tone1 / 4, "rfn": -tone1 / 4,
+                                             "ifp": output / 2, "ifn": -output / 2}))
+        results.append(measure.two_tone(*records, F_FIRST, F_SECOND, F_IF, 40e-9))
+    assert results[0]["fundamental"] == pytest.approx(15.0, rel=1e-3)
+    assert results[0]["second"] == pytest.approx(0.05, rel=1e-3)
+    assert results[1]["second"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_iip2_refuses_a_second_tone_of_one_sign(tmp_path):
+    two_tone_record(tmp_path / "iip2_plus.txt", 17.8e-3, 17.8e-3, 15.0, 0.05, 1)
+    two_tone_record(tmp_path / "iip2_minus.txt", 17.8e-3, 17.8e-3, 15.0, 0.05, 1)
+    assert measure.main(["--dir", str(tmp_path), "iip2"]) == 2
+
+
+def test_iip2_refuses_a_first_tone_that_changed(tmp_path):
+    two_tone_record(tmp_path / "iip2_plus.txt", 17.8e-3, 17.8e-3, 15.0, 0.05, 1)
+    two_tone_record(tmp_path / "iip2_minus.txt", 35.6e-3, 17.8e-3, 15.0, 0.05, -1)
+    assert measure.main(["--dir", str(tmp_path), "iip2"]) == 2
+
+
+def test_iip2_refuses_runs_without_a_product(tmp_path):
+    two_tone_record(tmp_path / "iip2_plus.txt", 17.8e-3, 17.8e-3, 15.0, 0.0, 1)
+    two_tone_record(tmp_path / "iip2_minus.txt", 17.8e-3, 17.8e-3, 15.0, 0.0, -1)
+    assert measure.main(["--dir", str(tmp_path), "iip2"]) == 2
+
+
+@pytest.mark.parametrize("minus", [str(CASES / "iip2_garbled_record.txt"), "no_such_record.txt"])
+def test_iip2_fails_on_a_bad_record(tmp_path, minus):
+    two_tone_record(tmp_path / "iip2_plus.txt", 17.8e-3, 17.8e-3, 15.0, 0.05, 1)
+    assert measure.main(["--dir", str(tmp_path), "iip2", "--minus", minus]) == 2
+
+
+def test_iip2_refuses_a_dead_output(tmp_path):
+    two_tone_record(tmp_path / "iip2_plus.txt", 17.8e-3, 17.8e-3, 0.0, 0.05, 1)
+    two_tone_record(tmp_path / "iip2_minus.txt", 17.8e-3, 17.8e-3, 0.0, 0.05, -1)
+    assert measure.main(["--dir", str(tmp_path), "iip2"]) == 2

@@ -1,0 +1,59 @@
+MACDOR iip2_check: two tones at LO plus 10 and 20 MHz into the core, run with the second tone in both signs
+.include ../spice/tia.spice
+.include ../spice/core.spice
+.include trim_code.sp
+
+* STEP CONTROL
+* reltol 1e-4 with a 4 ps ceiling leaves about 2 uV of noise in the IM2 output, the difference of two
+* runs. The tones are therefore 35.6 mV EMF each, where the IM2 output is near 30 uV without mismatch
+* and the fundamental is 0.2 dB compressed. Half that EMF gave 0.6 dB more IIP2 and a quarter 5 dB less,
+* and reltol 1e-5 moved the figure by 0.2 dB at 3.5 times the CPU time.
+.option reltol=1e-4
+
+* SUPPLIES AND ENABLES
+vdda vdda 0 {vdd}
+ven bias_en 0 {vddd}
+vrstn if_rst_n 0 {vddd}
+vhold hold 0 0
+
+* LO AND RF
+* Two tones in series from a floating 100 ohm source. LO and RF start at 0, and 5.8, 5.81 and 5.82 GHz
+* are commensurate over the 100 ns window from 40 ns.
+.param tone_emf=35.6m tone_sign=1
+vlo los 0 sin(0 0.6325 5.8g)
+rlo los lo 50
+vrf1 rfsp rfsm sin(0 {tone_emf} 5.81g)
+vrf2 rfsm rfsn sin(0 {tone_sign*tone_emf} 5.82g)
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
+
+xcore rfp rfn lo ifp ifn trim0 trim1 trim2 trim3 hold bias_en if_rst_n vdda 0 core
+
+* IF LOAD
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
+rif ifp ifn 20k
+
+* TWO RUNS
+* With the second tone reversed the 10 MHz output goes from F + M to F - M, so the sum holds 2F and the difference 2M
+.control
+save v(rfsp) v(rfsm) v(rfsn) v(rfp) v(rfn) v(ifp) v(ifn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+tran 1n 140n 39n 4p
+rusage time tranpoints tranaccept tranrej
+let tone1 = v(rfsp) - v(rfsm)
+let tone2 = v(rfsm) - v(rfsn)
+wrdata iip2_plus.txt tone1 tone2 v(rfp) v(rfn) v(ifp) v(ifn)
+
+alterparam tone_sign=-1
+reset
+tran 1n 140n 39n 4p
+rusage time tranpoints tranaccept tranrej
+let tone1 = v(rfsp) - v(rfsm)
+let tone2 = v(rfsm) - v(rfsn)
+wrdata iip2_minus.txt tone1 tone2 v(rfp) v(rfn) v(ifp) v(ifn)
+.endc
+.end

@@ -120,6 +120,7 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make seeds` | 300 seeds of the isolation bench at tt (doc/trim.rst) |
 | `make seeds-iip2` | 300 seeds of model_iip2 at tt, written to doc/iip2_seeds.csv (doc/model.rst) |
+| `make iip2-check` | two-tone IIP2 of the core's transistors at tt, without mismatch and over ten seeds, written to doc/iip2_check.csv |
 
 ## Pins
 
