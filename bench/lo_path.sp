@@ -1,10 +1,12 @@
-.param vcm=0.28 vgb=0.73
-
 * SUPPLIES AND CONTROLS
 vdda vdda 0 {vdd}
-vgb vgb 0 {vgb}
 vbias_en bias_en 0 {vddd}
 vhold hold 0 0
+
+* BIAS
+* The real VGB and VCM, because the switches' peak gate-to-channel voltage is taken here
+xref bias_en ibias vcm vgb vdda 0 bias
+xibias ibias ibias vdda vdda sg13_lv_pmos w=2.5u l=0.4u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
 * LO SOURCE
 * 0 dBm available from 50 ohm
@@ -21,11 +23,10 @@ xbias gbp gbn vgb hold bias_en vdda 0 lo_bias
 * The core's wire load on each gate net takes about 5 % off the swing.
 cwlop lop 0 8f
 cwlon lon 0 8f
-vcm rfc 0 {vcm}
-rrfp rfc rfp 50
-rrfn rfc rfn 50
+rrfp vcm rfp 50
+rrfn vcm rfn 50
 xquad rfp rfn lop lon ifqp ifqn 0 quad
-rifp rfc ifqp 1k
-rifn rfc ifqn 1k
+rifp vcm ifqp 1k
+rifn vcm ifqn 1k
 xcifp ifqp 0 cap_cmim w=36.5u l=36.5u
 xcifn ifqn 0 cap_cmim w=36.5u l=36.5u

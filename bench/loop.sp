@@ -10,25 +10,30 @@ rrst rsts rstn 100
 
 * REFERENCES
 xbias en ibias vcm vgb vdda 0 bias
-vcminj vcm vcmota dc 0 ac 0
 
 * SOURCE AND RING IN HOLD
 vrf rfa rfb dc 0 ac 0
 rsp rfa rfp 50
 rsn rfb rfn 50
-xrbp rfp vcm 0 rppd w=0.5u l=95u b=0
-xrbn rfn vcm 0 rppd w=0.5u l=95u b=0
+xrbp rfp vcm 0 rhigh w=0.5u l=155u b=0
+xrbn rfn vcm 0 rhigh w=0.5u l=155u b=0
 vlop lop 0 {vdd}
 vlon lon 0 0
 xquad rfp rfn lop lon ifqp ifqn 0 quad
 
 * AMPLIFIER AND FEEDBACK
-* The probe sits between the OTA outputs and the feedback network
-xota ifqp ifqn otap otan vcmota ibias en vdda 0 ota
+* The output probe sits between the OTA outputs and the feedback network, with the CMFB sense pins on
+* the network's side, so it breaks the differential loop and the output common-mode loop. The input probe
+* sits between the input loop's injector pins and the IF nodes
+xota ifqp ifqn otap otan outp outn injp injn vcm ibias en rstn vdda 0 ota
 vprobep otap outp dc 0 ac 0
 vproben otan outn dc 0 ac 0
 iprobep 0 otap dc 0 ac 0
 iproben 0 otan dc 0 ac 0
+vinjp injp ifqp dc 0 ac 0
+vinjn injn ifqn dc 0 ac 0
+iinjp 0 injp dc 0 ac 0
+iinjn 0 injn dc 0 ac 0
 xnet ifqp ifqn outp outn rstn vdda 0 tia_feedback
 
 * LOAD
@@ -39,8 +44,6 @@ rl outp outn 20k
 .control
 * Every node is kept, because the triode margin needs the voltage at each gate of the OTA
 save all
-save vdda vcm vcmota otap otan outp outn ifqp ifqn vsup#branch vprobep#branch
-save xota.sense xota.tail xota.stagep xota.stagen xota.cmfb_tail1 xota.cmfb_tail2 xota.cmfb_gate xota.dump
 
 * OPERATING POINT
 op
@@ -86,25 +89,54 @@ let dc_gain_db = aol_low_db
 let gbw_mhz = 10*10^(aol_10meg_db/20)
 print dc_gain_db gbw_mhz
 
-* COMMON-MODE LOOP
-* The CMFB loop closes inside the OTA, out of the probe's reach. Its gain T follows from the
-* response of the sense node to VCM, H = T/(1+T), because the error amplifier compares the two
+* COMMON-MODE LOOPS
+* The same probes driven in phase give each common-mode return ratio, the other loop closed
 alter iprobep acmag=0
 alter iproben acmag=0
-alter vcminj acmag=1
+alter @iproben[acphase]=0
+alter vprobep acmag=1
+alter vproben acmag=1
+alter @vproben[acphase]=0
 ac dec 20 10k 10g
-let hcm = v(xota.sense)/v(vcmota)
-let tcm = hcm/(1-hcm)
-let tcm_db = db(tcm)
-let tcm_deg = 180/pi*cph(tcm)
-meas ac cm_unity_hz when tcm_db=0
-meas ac cm_phase_deg find tcm_deg when tcm_db=0
-let pm_cm_deg = 180 + cm_phase_deg
-print pm_cm_deg
+alter vprobep acmag=0
+alter vproben acmag=0
+alter iprobep acmag=1
+alter iproben acmag=1
+ac dec 20 10k 10g
+let tco = -1/(1-1/(2*(ac3.i(vprobep)*ac4.v(otap)-ac3.v(otap)*ac4.i(vprobep))+ac3.v(otap)+ac4.i(vprobep)))
+let tco_db = db(tco)
+let tco_deg = 180/pi*cph(tco)
+meas ac cm_out_unity_hz when tco_db=0
+meas ac cm_out_phase_deg find tco_deg when tco_db=0
+let pm_cm_out_deg = 180 + cm_out_phase_deg
+
+alter iprobep acmag=0
+alter iproben acmag=0
+alter vinjp acmag=1
+alter vinjn acmag=1
+ac dec 20 10k 10g
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter iinjp acmag=1
+alter iinjn acmag=1
+ac dec 20 10k 10g
+let tci = -1/(1-1/(2*(ac5.i(vinjp)*ac6.v(injp)-ac5.v(injp)*ac6.i(vinjp))+ac5.v(injp)+ac6.i(vinjp)))
+let tci_db = db(tci)
+let tci_deg = 180/pi*cph(tci)
+meas ac cm_in_unity_hz when tci_db=0
+meas ac cm_in_phase_deg find tci_deg when tci_db=0
+let pm_cm_in_deg = 180 + cm_in_phase_deg
+let pm_cm_out_deg = ac4.pm_cm_out_deg
+let margins = vector(2)
+let margins[0] = pm_cm_out_deg
+let margins[1] = pm_cm_in_deg
+let pm_cm_deg = vecmin(margins)
+print pm_cm_out_deg pm_cm_in_deg pm_cm_deg
 
 * CLOSED LOOP
 * Gain from the source voltage to the differential output with the ring held, and its -3 dB frequency
-alter vcminj acmag=0
+alter iinjp acmag=0
+alter iinjn acmag=0
 alter vrf acmag=1
 ac dec 20 10k 10g
 let hold_db = db(v(outp)-v(outn))

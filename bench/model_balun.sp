@@ -23,8 +23,8 @@ xlobias gbp gbn vgb hold bias_en vdda 0 lo_bias
 cwlop lop 0 8f
 cwlon lon 0 8f
 rrf rfp rfn 100
-xrrfp rfp vcm 0 rppd w=0.5u l=96u b=0
-xrrfn rfn vcm 0 rppd w=0.5u l=96u b=0
+xrrfp rfp vcm 0 rhigh w=0.5u l=155u b=0
+xrrfn rfn vcm 0 rhigh w=0.5u l=155u b=0
 xquad rfp rfn lop lon ifqp ifqn 0 quad
 rifp vcm ifqp 1k
 rifn vcm ifqn 1k

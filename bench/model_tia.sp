@@ -9,8 +9,8 @@ xbias en ibias vcm vgb vdda 0 bias
 
 * AMPLIFIER
 * The RF pins' bias resistors reach the inputs through the ring and set the DC level there as in the core
-xrrfp ifqp vcm 0 rppd w=0.5u l=96u b=0
-xrrfn ifqn vcm 0 rppd w=0.5u l=96u b=0
+xrrfp ifqp vcm 0 rhigh w=0.5u l=155u b=0
+xrrfn ifqn vcm 0 rhigh w=0.5u l=155u b=0
 iinjp 0 ifqp dc 0 ac 1
 iinjn 0 ifqn dc 0 ac 0
 xtia ifqp ifqn outp outn vcm ibias en rstn vdda 0 tia
@@ -25,7 +25,8 @@ save v(ifqp) v(ifqn) v(outp) v(outn) v(vcm)
 op
 let vcm_v = v(vcm)
 let vin_v = (v(ifqp) + v(ifqn))/2
-print vcm_v vin_v
+let vout_v = (v(outp) + v(outn))/2
+print vcm_v vin_v vout_v
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -19,8 +19,8 @@ xbias en ibias vcm vgb vdda 0 bias
 vrf rfa rfb dc 0 ac 1
 rsp rfa rfp 50 noisy=0
 rsn rfb rfn 50 noisy=0
-xrbp rfp vcm 0 rppd w=0.5u l=95u b=0
-xrbn rfn vcm 0 rppd w=0.5u l=95u b=0
+xrbp rfp vcm 0 rhigh w=0.5u l=155u b=0
+xrbn rfn vcm 0 rhigh w=0.5u l=155u b=0
 vlop lop 0 {vdd}
 vlon lon 0 0
 xquad rfp rfn lop lon ifqp ifqn 0 quad

@@ -19,8 +19,8 @@ xmd ibd ibd vdda vdda sg13_lv_pmos w=2.5u l=0.4u ng=1 ad=0.85p as=0.85p pd=5.68u
 
 * VCM LOAD
 * RF bias resistors into the ring's source nodes, and the CMFB reference gates
-xrfp vcm rfp 0 rppd w=0.5u l=95u b=0
-xrfn vcm rfn 0 rppd w=0.5u l=95u b=0
+xrfp vcm rfp 0 rhigh w=0.5u l=155u b=0
+xrfn vcm rfn 0 rhigh w=0.5u l=155u b=0
 crfp rfp 0 150f
 crfn rfn 0 150f
 cgate vcm 0 100f

@@ -20,7 +20,7 @@ F_TONE = 20e6  # second RF tone at LO plus 20 MHz, so IM2 falls on the IF at 10 
 HARMONICS = 9  # conversion grid from -9 to +9 LO harmonics; the TIA bench measures the same grid
 SAMPLES = 1024  # time points a LO period for the switching functions
 R_SOURCE = 100.0  # floating differential RF source
-R_PIN_BIAS = 50e3  # each RF pin to VCM in the core
+R_PIN_BIAS = 500e3  # each RF pin to VCM in the core
 DC_PROXY = 1e3  # the TIA bench's stand-in for DC
 
 # Each switch joins one RF pin to one IF node under one gate, as in spice/quad.spice
@@ -141,6 +141,8 @@ class Amplifier:
     impedances: np.ndarray  # (frequencies, 2, 2)
     transimpedances: np.ndarray  # (frequencies, 2)
     input_level: float = 0.0  # DC level of the inputs, which the ring's channels take
+    reference_level: float = 0.0  # VCM
+    output_level: float = 0.0  # output common mode
 
     def _index(self, frequency):
         index = int(np.argmin(np.abs(self.frequencies - abs(frequency))))
@@ -155,6 +157,22 @@ class Amplifier:
     def transimpedance(self, frequency):
         value = self.transimpedances[self._index(frequency)]
         return np.conj(value) if frequency < 0 else value
+
+    def common_mode_impedance(self, frequency):
+        """Common-mode voltage of the inputs for a unit current into each."""
+        z = self.impedance(frequency)
+        return abs(z[0, 0] + z[0, 1] + z[1, 0] + z[1, 1]) / 2
+
+    def conversion_to_common_mode(self, frequency):
+        """Common-mode voltage of the inputs for a unit current into INP and out of INN."""
+        z = self.impedance(frequency)
+        return abs(z[0, 0] - z[0, 1] + z[1, 0] - z[1, 1]) / 2
+
+    def figures(self):
+        return {"z_cm_10_ohm": self.common_mode_impedance(F_IF), "z_cm_20_ohm": self.common_mode_impedance(F_TONE),
+                "dm_to_cm_ohm": max(self.conversion_to_common_mode(F_IF), self.conversion_to_common_mode(F_TONE)),
+                "input_level_mv": 1e3 * (self.input_level - self.reference_level),
+                "output_level_mv": 1e3 * (self.output_level - self.reference_level)}
 
     @classmethod
     def from_gain(cls, feedback, gain, frequencies):
@@ -486,7 +504,8 @@ def read_amplifier(folder, log="model_tia.log"):
         impedances[:, 1, column] = values["v(ifqn)"]
         transimpedances[:, column] = values["v(outp,outn)"]
     amplifier = Amplifier(frequencies[order], impedances[order], transimpedances[order],
-                          input_level=_logged(folder, log, "vin_v"))
+                          input_level=_logged(folder, log, "vin_v"), reference_level=_logged(folder, log, "vcm_v"),
+                          output_level=_logged(folder, log, "vout_v"))
     for frequency in all_grids():
         amplifier.impedance(frequency)
     return amplifier
@@ -539,7 +558,7 @@ def ring_from_folder(folder):
 
 
 def figures(ring):
-    table = ring.table()
+    table = {**ring.table(), **ring.amplifier.figures()}
     return {name: float(value) for name, value in table.items()}
 
 

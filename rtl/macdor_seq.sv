@@ -1,8 +1,8 @@
 // Wake-up sequencer that brings the MACDOR bias and IF stage out of power-down.
 `timescale 1ns / 1ps
 module macdor_seq #(
-    parameter int N_BIAS   = 9,
-    parameter int N_SETTLE = 2
+    parameter int N_BIAS   = 8,
+    parameter int N_SETTLE = 3
 ) (
     input  logic clk,
     input  logic pd,        // high is power-down, clears every register

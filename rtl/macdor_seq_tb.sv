@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 module macdor_seq_tb;
 
-  localparam int N_BIAS = 9;
-  localparam int N_SETTLE = 2;
+  localparam int N_BIAS = 8;
+  localparam int N_SETTLE = 3;
   localparam real PERIOD = 31.25;
   localparam int BIAS_EDGE = 3;  // synchroniser plus the state register
   localparam int RSTN_EDGE = BIAS_EDGE + N_BIAS;

@@ -42,8 +42,8 @@ BENCH_BLOCKS = {
     "noise": ("bias", "quad", "ota", "tia"),
     "startup": ("bias",),
     "lobias": ("bias", "balun", "trim_bank", "lo_bias", "quad"),
-    "trim_step": ("balun", "trim_bank", "lo_bias", "quad"),
-    "balun": ("balun", "trim_bank", "lo_bias", "quad"),
+    "trim_step": ("bias", "balun", "trim_bank", "lo_bias", "quad"),
+    "balun": ("bias", "balun", "trim_bank", "lo_bias", "quad"),
     "quad": ("quad",),
     "trim_bank": ("trim_bank",),
     "seq_cosim": ("sequencer",),
@@ -73,7 +73,7 @@ macro, and a sequencer brings it up and asserts READY at most 15 clocks
 """
 
 PINS = [
-    ("RFP, RFN", "in", "RF input from a 100 ohm differential source, held at VCM by 50 kohm each"),
+    ("RFP, RFN", "in", "RF input from a 100 ohm differential source, held at VCM by about 500 kohm each"),
     ("LO", "in", "LO from a 50 ohm source, 0 dBm at 5.8 GHz"),
     ("IFP, IFN", "out", "differential IF, common mode at VCM"),
     ("TRIM[3:0]", "in", "balun phase trim, static, tied to code 8"),

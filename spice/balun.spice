@@ -28,8 +28,8 @@ k2 l2 l4 0.444
 xr1 LOP GBP VSS rppd w=1u l=5.08u b=0
 xr2 LON GBN VSS rppd w=1u l=5.08u b=0
 * Unequal trims at the two gates centre the phase balance at the middle trim code
-xc5 LOP VSS cap_cmim w=7.99u l=7.99u
-xc6 LON VSS cap_cmim w=7u l=7u
+xc5 LOP VSS cap_cmim w=7.55u l=7.55u
+xc6 LON VSS cap_cmim w=6.55u l=6.55u
 
 * TRIM NODE BIAS
 * LOM sits at VSS, so a varactor is inverted with its control at VDDA and depleted with it at VSS.

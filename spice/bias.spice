@@ -31,6 +31,7 @@ xms3 pg kick VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.
 * IBIAS OUTPUT
 * Unit copy of the diode, sinks 10 uA from the OTA's pMOS diode
 xmo1 IBIAS ng VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmo2 IBIAS ng VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * VCM
 * The 12u/4u diode sits where the threshold's fall with temperature cancels the rise of the
@@ -49,7 +50,7 @@ xmp4a VGB pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.
 xmp4b VGB pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmp4c VGB pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmp4d VGB pg VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xmg VGB VGB vcmr VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3p as=4.5p pd=23u ps=34u
+xmg VGB VGB vcmr VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xmr1 vcmr vcmr VSS VSS sg13_lv_nmos w=16u l=4u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 xmr2 vcmr vcmr VSS VSS sg13_lv_nmos w=16u l=4u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 xmr3 vcmr vcmr VSS VSS sg13_lv_nmos w=16u l=4u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u

@@ -10,9 +10,10 @@ xlobias GBP GBN VGB HOLD BIAS_EN VDDA VSS lo_bias
 xquad RFP RFN LOP LON IFQP IFQN VSS quad
 
 * RF COMMON MODE
-* 50 kohm each, so the 100 ohm source is loaded by 0.2 % and the RF pins sit at VCM in power-down too
-xrrfp RFP VCM VSS rppd w=0.5u l=96u b=0
-xrrfn RFN VCM VSS rppd w=0.5u l=96u b=0
+* About 500 kohm each, so the RF pins sit at VCM in power-down too. While the TIA is in reset its
+* inputs sit at the output CMFB's level, and 50 kohm here let that offset pull VCM out of its 1 % band
+xrrfp RFP VCM VSS rhigh w=0.5u l=155u b=0
+xrrfn RFN VCM VSS rhigh w=0.5u l=155u b=0
 
 * IF AMPLIFIER
 xtia IFQP IFQN IFP IFN VCM IBIAS BIAS_EN IF_RST_N VDDA VSS tia

@@ -37,6 +37,6 @@ cwoutn OUTN VSS 10f
 .ends tia_feedback
 
 .subckt tia INP INN OUTP OUTN VCM IBIAS EN RSTN VDDA VSS
-xamp INP INN OUTP OUTN VCM IBIAS EN VDDA VSS ota
+xamp INP INN OUTP OUTN OUTP OUTN INP INN VCM IBIAS EN RSTN VDDA VSS ota
 xnet INP INN OUTP OUTN RSTN VDDA VSS tia_feedback
 .ends tia

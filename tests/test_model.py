@@ -166,7 +166,7 @@ def write_bench_folder(folder, rfp_lop=0.03, rfp_lon=0.031, rfn_lop=0.032, rfn_l
                   np.column_stack([time, 0.73 + 0.55 * np.cos(2 * np.pi * model.F_LO * time),
                                    0.73 - 0.55 * np.cos(2 * np.pi * model.F_LO * time),
                                    np.full_like(time, 0.28), np.full_like(time, 0.73)]))
-    (folder / "model_tia.log").write_text("vcm_v = 0.28\nvin_v = 0.29\n")
+    (folder / "model_tia.log").write_text("vcm_v = 0.28\nvin_v = 0.29\nvout_v = 0.265\n")
     for side, sign in (("p", 1), ("n", -1)):
         for grid_name, offset in (("dc", model.DC_PROXY), ("if", model.F_IF), ("tone", model.F_TONE)):
             for half, frequencies in (("above", offset + model.F_LO * np.arange(10)),
@@ -268,3 +268,38 @@ def test_failed_deck_stops_the_model(tmp_path, monkeypatch):
     header.write_text("* empty\n")
     with pytest.raises(model.ModelError):
         model.run_deck("model_broken", tmp_path, header, header)
+
+
+def test_amplifier_common_mode_figures():
+    frequencies = [model.F_IF, model.F_TONE]
+    impedances = np.zeros((2, 2, 2), complex)
+    # 100 ohm to ground on INP alone, 300 ohm on INN alone, 40 ohm shared
+    impedances[:, 0, 0], impedances[:, 1, 1] = 140.0, 340.0
+    impedances[:, 0, 1] = impedances[:, 1, 0] = 40.0
+    amplifier = model.Amplifier(np.array(frequencies), impedances, np.zeros((2, 2), complex),
+                                input_level=0.29, reference_level=0.28, output_level=0.265)
+    figures = amplifier.figures()
+    assert figures["z_cm_10_ohm"] == pytest.approx((140 + 340 + 80) / 2)
+    assert figures["dm_to_cm_ohm"] == pytest.approx((340 - 140) / 2)
+    assert figures["input_level_mv"] == pytest.approx(10.0)
+    assert figures["output_level_mv"] == pytest.approx(-15.0)
+    swapped = impedances.copy()
+    swapped[:, 0, 0], swapped[:, 1, 1] = 340.0, 140.0
+    assert model.Amplifier(np.array(frequencies), swapped, np.zeros((2, 2), complex)).figures()["dm_to_cm_ohm"] == \
+        pytest.approx(100.0)
+
+
+def test_amplifier_conversion_takes_the_worse_frequency():
+    impedances = np.zeros((2, 2, 2), complex)
+    impedances[0, 0, 0], impedances[1, 0, 0] = 2.0, 6.0
+    for order in ([model.F_IF, model.F_TONE], [model.F_TONE, model.F_IF]):
+        values = impedances if order[0] == model.F_IF else impedances[::-1]
+        amplifier = model.Amplifier(np.array(order), values, np.zeros((2, 2), complex))
+        assert amplifier.figures()["dm_to_cm_ohm"] == pytest.approx(3.0)
+
+
+def test_tia_log_without_output_level_fails(tmp_path):
+    write_bench_folder(tmp_path)
+    (tmp_path / "model_tia.log").write_text("vcm_v = 0.28\nvin_v = 0.29\n")
+    with pytest.raises(model.ModelError):
+        model.ring_from_folder(tmp_path)

@@ -66,14 +66,16 @@ def test_an_input_loop_falls_in_its_own_group():
     devices, instances = oppoint.flatten(oppoint.read_netlist(CASES / "oppoint_redesign.sp"))
     _, members = oppoint.cell_devices(devices, instances, "ota")
     roles = oppoint.assign_roles(members, oppoint.ROLES["ota"])
-    for index in range(30, 40):
+    for index in list(range(30, 40)) + [44]:
         assert roles[f"xota.x{index}"][1] == "input_loop"
     assert roles["xota.x5"] == ("input_pair", "input_pair")
     assert roles["xota.x21"] == ("cmfb_reference", "cmfb")
-    assert roles["xota.x40"] == ("other", "other")
-    rows = [("reset_logic", "input_loop", "*", "logic:rst", "*", "*")] + oppoint.ROLES["ota"]
-    roles = oppoint.assign_roles(members, rows)
-    assert {path for path, (role, _) in roles.items() if role == "reset_logic"} == {"xota.x37", "xota.x39", "xota.x40", "xota.x41"}
+    assert roles["xota.x23"] == ("cmfb_input", "cmfb")
+    assert roles["xota.x24"] == ("cmfb_integrator", "cmfb")
+    for index in (25, 26, 27):
+        assert roles[f"xota.x{index}"][1] == "cmfb"
+    assert {path for path, (role, _) in roles.items() if role == "reset_logic"} == {"xota.x28", "xota.x40", "xota.x41",
+                                                                                    "xota.x42", "xota.x43"}
 
 
 def test_a_row_with_an_unknown_group_is_refused():

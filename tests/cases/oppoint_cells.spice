@@ -1,5 +1,5 @@
 * ota, with one driver's drain and source the other way round, as extraction may give them
-.subckt ota INP INN OUTP OUTN VCM IBIAS EN VDDA VSS
+.subckt ota INP INN OUTP OUTN SENSEP SENSEN INJP INJN VCM IBIAS EN RSTN VDDA VSS
 X1 VSS stagep OUTP VSS sg13_lv_nmos w=400u l=0.35u ng=80
 X2 OUTN stagen VSS VSS sg13_lv_nmos w=400u l=0.35u ng=80
 X3 OUTP IBIAS VDDA VDDA sg13_lv_pmos w=125u l=0.4u ng=50
@@ -14,8 +14,8 @@ X11 disable EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 X12 disable EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 X13 stagep disable VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 X14 IBIAS IBIAS VDDA VDDA sg13_lv_pmos w=2.5u l=0.4u ng=1
-X15 OUTP sense VSS rppd w=0.5u l=48u b=0
-X16 sense OUTN VSS rppd w=0.5u l=48u b=0
+X15 SENSEP sense VSS rppd w=0.5u l=48u b=0
+X16 sense SENSEN VSS rppd w=0.5u l=48u b=0
 X17 cmfb_gate sense cmfb_tail cmfb_tail sg13_lv_pmos w=20u l=0.25u ng=4
 X18 cmfb_tail IBIAS VDDA VDDA sg13_lv_pmos w=10u l=0.4u ng=4
 X19 zerop OUTP cap_cmim w=16.3u l=16.3u
