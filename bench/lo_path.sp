@@ -6,7 +6,7 @@ vhold hold 0 0
 * BIAS
 * The real VGB and VCM, because the switches' peak gate-to-channel voltage is taken here
 xref bias_en ibias vcm vgb vdda 0 bias
-xibias ibias ibias vdda vdda sg13_lv_pmos w=2.5u l=0.4u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xibias ibias ibias vdda vdda sg13_lv_pmos w=5u l=0.4u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u
 
 * LO SOURCE
 * 0 dBm available from 50 ohm

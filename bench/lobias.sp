@@ -9,7 +9,7 @@ vhold hold 0 {hold_on*vdd}
 
 * BIAS
 xref bias_en ibias vcm vgb vdda 0 bias
-xibias ibias ibias vdda vdda sg13_lv_pmos w=2.5u l=0.4u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xibias ibias ibias vdda vdda sg13_lv_pmos w=5u l=0.4u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u
 
 * VGB FEED
 * The returns take VGB from the bias block, or for the settling run a 100 ps step at 10 ns

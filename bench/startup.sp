@@ -15,7 +15,7 @@ xdut en ibias vcm vgb vdda 0 bias
 * OTA IBIAS TERMINATION
 * vib only senses the reference current
 vib ibias ibd 0
-xmd ibd ibd vdda vdda sg13_lv_pmos w=2.5u l=0.4u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xmd ibd ibd vdda vdda sg13_lv_pmos w=5u l=0.4u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u
 
 * VCM LOAD
 * RF bias resistors into the ring's source nodes, and the CMFB reference gates
