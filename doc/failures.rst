@@ -178,3 +178,53 @@ the extracted core at tt, unless stated.
   flat on one thread, and its exit status is read together with its log,
   since the deck's script exits 1 for violations and for failures alike. A
   Metal1 sliver planted in a copy of the routed GDS gives one marker.
+
+Input common-mode loop and overdrive
+------------------------------------
+
+These were met while the IF amplifier gained its input common-mode loop and
+the switches their overdrive, in ``signoff sim`` runs of the named benches on
+the schematic and in hand runs of the OTA in its loop.
+
+- The first injectors were opened at their sources while the TIA was in
+  reset, so 0.2 mA of supply current appeared at the release and the wake
+  bench's bias_settle read 411 ns at ff against 140 ns. The injectors now run
+  through reset and series switches cut them from the inputs instead.
+- With the input loop holding the inputs at VCM, the output CMFB's own error
+  stayed, 19 mV on average and up to 53 mV over 16 seeds at tt, since its
+  degenerated error amplifier has little DC gain. A quarter of the
+  degeneration put the common-mode phase margin at 38 degrees. A slow
+  integrator now moves the CMFB's reference, and the outputs stay within
+  10 mV over 16 seeds at each corner.
+- The integrator's reference, held at VCM through a switch in reset, drove
+  its amplifier's output current into VCM, a resistive divider, and moved it
+  by 3 %. Its tail is now off while the reference is held.
+- VCM still left its 1 % band in reset, 11 mV high at ss, because the TIA's
+  joined inputs and outputs sat at the fast CMFB's offset and the RF pins'
+  50 kohm bias resistors carried that offset into the divider. The bias
+  resistors are now about 500 kohm of rhigh, and VCM stays within 0.3 % in
+  reset.
+- bias_settle then read 138 ns at ss, bound by the VDDA current: the new
+  mirror devices added about a fifth to the gate capacitance on IBIAS, which
+  one 10 uA diode settles. The OTA's IBIAS diode is now two units fed with
+  20 uA, and bias_settle is 102 ns at ss on the schematic. N_BIAS went from 9
+  to 8 and N_SETTLE from 2 to 3, which keeps READY at 15 clocks and gives
+  the IF one more clock after the input loop's release.
+- A cap from the integrator's reference to VCM, tried so that the reference
+  would track VCM through start-up, coupled the integrator's current into VCM
+  and moved it by up to 16 %. The cap goes to VSS.
+- The first error amplifier's diode ran at 3 uA, and its node, loaded by two
+  20u/0.26u injectors, was the loop's second pole. The input loop's phase
+  margin was 54 degrees at ss on the schematic and 51 degrees after
+  extraction. The diode now takes 6 uA, the injectors are 15.4u/0.2u at a
+  16.7:1 ratio, and the schematic gives 64 degrees at ss for 160 ohm of
+  common-mode input impedance at 20 MHz against 120 ohm before.
+- Raising VGB by about 0.14 V put more gate capacitance on the balun, whose
+  S11 at 6.15 GHz rose to -9.1 dB at ss. The fixed gate trims went from 96
+  and 74 fF to 86 and 64 fF, and S11 is under -10 dB at every corner again.
+- Taking the first-stage noise toward 5 nV/rtHz on the schematic (input
+  pair 800u/1.5u, sinks and CMFB diode three times longer, degenerated
+  pull-ups) reached 8.5 nV/rtHz at tt, but the slower CMFB gate node left the
+  output common-mode loop with no phase margin. With the sinks twice as long
+  it reached 9.2 nV/rtHz at a 31 degree margin. Neither was adopted
+  (doc/tia.rst).
