@@ -103,14 +103,14 @@ proc draw_ota {} {
     apply $mosfet ota_diode sg13_lv_nmos 4.23 0.7 3
     apply $mosfet ota_driver sg13_lv_nmos 5 0.35 80
     apply $mosfet ota_icm_tail sg13_lv_pmos 2.5 0.4 11
-    apply $mosfet ota_icm_source sg13_lv_pmos 2.5 0.4 10
-    apply $mosfet ota_icm_feed sg13_lv_pmos 1.5 0.4 1
+    apply $mosfet ota_icm_source sg13_lv_pmos 2.25 0.4 10
+    apply $mosfet ota_icm_feed sg13_lv_pmos 1.8 0.4 1
     # Contacts on the middle 40% of each error amplifier finger, and source M2 shorter still, keep
     # the drains' coupling to icm_tail low
     apply $mosfet ota_icm_pair sg13_lv_pmos 10 0.25 2 {viasrc 40 viadrn 12 diffcov 40}
-    apply $mosfet ota_icm_sink sg13_lv_nmos 3.85 0.2 4
+    apply $mosfet ota_icm_sink sg13_lv_nmos 2.5 0.13 4
     apply $mosfet ota_icm_mirror sg13_lv_nmos 2.5 0.5 2
-    apply $mosfet ota_icm_diode sg13_lv_nmos 0.92 0.2 1
+    apply $mosfet ota_icm_diode sg13_lv_nmos 0.8 0.13 1
     apply $mosfet ota_park_n sg13_lv_nmos 5 0.13 2
     apply $mosfet ota_ocm_pair sg13_lv_pmos 4 1 1
     apply $mosfet ota_ocm_mirror sg13_lv_nmos 2 2 1
@@ -163,7 +163,10 @@ proc draw_ota {} {
     apply $place ota_icm_tail 0 $yt
     apply $place ota_icm_feed 6.2 5.3
     apply $rect nwell -34.0 3.6 34.0 7.5
-    apply $rect m2 -25.4 3.95 25.4 4.575
+    # The IBIAS bus steps down under the feed, whose stripes reach lower than the tail's
+    apply $rect m2 -25.4 3.95 25.4 4.46
+    apply $rect m2 -25.4 4.46 5.45 4.575
+    apply $rect m2 6.95 4.46 25.4 4.575
     apply $stack 2 4 -12.5 -2.15
     apply $rect m4 -12.8 -2.45 -12.2 4.55
     apply $stack 2 4 -12.5 4.25
@@ -180,9 +183,9 @@ proc draw_ota {} {
     foreach side {-1 1} {
         set x [expr {$side * 21.5}]
         apply $place ota_icm_source $x $yt
-        apply $strap $x 10 0.78 0 [expr {$yt - 0.85}] [expr {$yt - 0.3}]
-        apply $rect m3 [expr {$x - 4.045}] 3.3 [expr {$x + 4.045}] [expr {$yt - 0.3}]
-        apply $strap $x 10 0.78 1 [expr {$yt + 0.3}] [expr {$yt + 0.85}]
+        apply $strap $x 10 0.78 0 [expr {$yt - 0.75}] [expr {$yt - 0.2}]
+        apply $rect m3 [expr {$x - 4.045}] 3.3 [expr {$x + 4.045}] [expr {$yt - 0.2}]
+        apply $strap $x 10 0.78 1 [expr {$yt + 0.2}] [expr {$yt + 0.75}]
     }
 
     # Error amplifier in ABBA ABBA pieces with sense as A and ref as B, shorted dummies at both ends.
@@ -276,25 +279,25 @@ proc draw_ota {} {
 
         set x [expr {$side * 24.0}]
         apply $place ota_icm_sink $x $yn
-        apply $strap $x 4 0.58 1 12.3 12.85
-        apply $strap $x 4 0.58 0 14.3 14.85
-        apply $rect m3 [expr {$x - $side * 1.305}] 14.85 [expr {$x - $side * 0.1}] 17.4
-        apply $rect m3 [expr {$side * 21.9}] 12.3 [expr {$side * 22.75}] 12.85
-        apply $stack 2 4 [expr {$side * 24.9}] 11.555
-        apply $rect m4 [expr {$side * 24.6}] 11.255 [expr {$side * 25.2}] 19.1
+        apply $strap $x 4 0.51 1 12.85 13.4
+        apply $strap $x 4 0.51 0 14.0 14.55
+        apply $rect m3 [expr {$x - $side * 1.165}] 14.55 [expr {$x - $side * 0.1}] 17.4
+        apply $rect m3 [expr {$side * 21.9}] 12.3 [expr {$side * 23.2}] 13.4
+        apply $stack 2 4 [expr {$side * 24.9}] 12.23
+        apply $rect m4 [expr {$side * 24.6}] 11.93 [expr {$side * 25.2}] 19.1
         apply $stack 4 5 [expr {$side * 24.9}] 18.8
 
         # injector node
         set x [expr {$side * 23.05}]
-        apply $stack 3 4 $x [expr {$yt + 0.575}]
-        apply $rect m4 [expr {$x - 0.3}] [expr {$yt + 0.275}] [expr {$x + 0.3}] 12.875
+        apply $stack 3 4 $x [expr {$yt + 0.475}]
+        apply $rect m4 [expr {$x - 0.3}] [expr {$yt + 0.175}] [expr {$x + 0.3}] 12.875
         apply $stack 3 4 $x 12.575
     }
     apply $place ota_icm_diode 26.9 11.5
-    apply $rect m2 26.51 11.23 26.71 12.325
+    apply $rect m2 26.545 11.28 26.745 12.325
     apply $rect m2 26.3 11.95 26.85 12.35
-    apply $rect m2 26.61 10.5 27.19 10.965
-    apply $rect m2 27.09 11.3 27.6 11.7
+    apply $rect m2 26.645 10.5 27.155 10.98
+    apply $rect m2 27.055 11.3 27.6 11.7
     apply $stack 2 4 26.6 12.15
     apply $rect m4 26.3 11.85 26.9 19.1
     apply $stack 4 5 26.6 18.8

@@ -59,8 +59,9 @@ xmocm_park ocm_supply reset VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as
 
 * INPUT COMMON-MODE LOOP
 * A pMOS error amplifier compares the IF nodes' mean with VCM and drives the injector gates at icm_x.
-* Its gain into the small diode, times the 16.7:1 injector ratio, sets the common-mode input impedance
-* near 140 ohm at 20 MHz, with Cif as the loop's dominant pole
+* Its gain into the diode, times the 12.5:1 injector ratio, sets the common-mode input impedance near
+* 150 ohm at 20 MHz. Cif is the loop's dominant pole and icm_x the second, so the injectors and diode are
+* short devices and the ratio is kept low
 xmicm_tail icm_tail IBIAS VDDA VDDA sg13_lv_pmos w=27.5u l=0.4u ng=11 ad=5.6p as=5.5p pd=34.5u ps=34.4u  ; 11x, 110 uA
 xmicm_sense1 icm_mirror INP icm_tail icm_tail sg13_lv_pmos w=40u l=0.25u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u  ; weak inversion, gm/ID near 20
 xmicm_sense2 icm_mirror INN icm_tail icm_tail sg13_lv_pmos w=40u l=0.25u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u
@@ -69,12 +70,12 @@ xmicm_ref2 icm_x VCM icm_tail icm_tail sg13_lv_pmos w=40u l=0.25u ng=4 ad=7.6p a
 xmicm_mirror1 icm_mirror icm_mirror VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u
 xmicm_mirror2 icm_x icm_mirror VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u
 * The feed matches the diode's share of the injector current, so the amplifier balances with no offset
-xmicm_feed icm_x IBIAS VDDA VDDA sg13_lv_pmos w=1.5u l=0.4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 6 uA
-xmicm_diode icm_x icm_x VSS VSS sg13_lv_nmos w=0.92u l=0.2u ng=1 ad=0.313p as=0.313p pd=2.52u ps=2.52u
-xmicm_sink1 icm_injp icm_x VSS VSS sg13_lv_nmos w=15.4u l=0.2u ng=4 ad=2.93p as=4.08p pd=17.2u ps=25.6u  ; 16.7x the diode, 100 uA
-xmicm_sink2 icm_injn icm_x VSS VSS sg13_lv_nmos w=15.4u l=0.2u ng=4 ad=2.93p as=4.08p pd=17.2u ps=25.6u  ; 16.7x the diode, 100 uA
-xmicm_source1 icm_injp IBIAS VDDA VDDA sg13_lv_pmos w=25u l=0.4u ng=10 ad=4.75p as=5.5p pd=28.8u ps=34.4u  ; 10x, 100 uA
-xmicm_source2 icm_injn IBIAS VDDA VDDA sg13_lv_pmos w=25u l=0.4u ng=10 ad=4.75p as=5.5p pd=28.8u ps=34.4u  ; 10x, 100 uA
+xmicm_feed icm_x IBIAS VDDA VDDA sg13_lv_pmos w=1.8u l=0.4u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u  ; 7.2 uA
+xmicm_diode icm_x icm_x VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmicm_sink1 icm_injp icm_x VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.5u ps=17.1u  ; 12.5x the diode, 90 uA
+xmicm_sink2 icm_injn icm_x VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.5u ps=17.1u  ; 12.5x the diode, 90 uA
+xmicm_source1 icm_injp IBIAS VDDA VDDA sg13_lv_pmos w=22.5u l=0.4u ng=10 ad=4.28p as=4.99p pd=26.3u ps=31.9u  ; 9x, 90 uA
+xmicm_source2 icm_injn IBIAS VDDA VDDA sg13_lv_pmos w=22.5u l=0.4u ng=10 ad=4.28p as=4.99p pd=26.3u ps=31.9u  ; 9x, 90 uA
 
 * INPUT LOOP PARKING
 * In reset the TIA's switches join its inputs and outputs, where the output CMFB already holds the level,

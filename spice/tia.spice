@@ -11,9 +11,10 @@ xcf1 OUTP INN cap_cmim w=10u l=10u
 xcf2 OUTN INP cap_cmim w=10u l=10u
 
 * INPUT SHUNT
-* 2 pF a side keeps the LO ripple on the ring's IF nodes small
-xcif1 INP VSS cap_cmim w=36.5u l=36.5u
-xcif2 INN VSS cap_cmim w=36.5u l=36.5u
+* 3 pF a side keeps the LO ripple on the ring's IF nodes small and is the input
+* common-mode loop's dominant pole
+xcif1 INP VSS cap_cmim w=44.7u l=44.7u
+xcif2 INN VSS cap_cmim w=44.7u l=44.7u
 
 * RESET
 * RSTN arrives at VDDD levels, so both gate drives are rebuilt on VDDA
