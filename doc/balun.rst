@@ -8,8 +8,10 @@ against it, and the two secondaries drive LOP and LON from their returns GBP
 and GBN, where lo_bias supplies VGB. A 1.38 kohm rppd across each secondary,
 from gate to return, sets the loaded Q and carries no DC current. The mid
 node LOM between the primary windings is held at VSS through 63 kohm and
-carries the trim bank. Unequal fixed capacitors on the gates (96 fF on LOP,
-74 fF on LON) put the balance at the middle of the trim range.
+carries the trim bank. Unequal fixed capacitors on the gates (86 fF on LOP,
+64 fF on LON) put the balance near the middle of the trim range. They were
+96 and 74 fF until VGB rose by about 0.14 V for IIP2, which added gate
+capacitance to the load and took S11 at 6.15 GHz to -9.1 dB at ss.
 
 The kit has no inductor model, so each winding is an ideal inductor with the
 series resistance that gives Q = 10 at 5.8 GHz.

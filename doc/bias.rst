@@ -3,11 +3,11 @@ Bias
 
 The bias block is a constant-gm beta multiplier with an rppd source resistor
 Rs, a start-up leg and power-down switches. It gives the OTA its reference
-current (IBIAS, one unit), and it makes VCM and VGB. VCM is a resistor ratio
+current (IBIAS, two units), and it makes VCM and VGB. VCM is a resistor ratio
 of vz, the gate of an nMOS diode placed where the fall of the threshold with
 temperature cancels the rise of the constant-gm overdrive. VGB is VCM plus
-the Vgs of a low-density replica of a quad switch, so VGB - VCM tracks the
-switch threshold. bias_en arrives at VDDD levels and is rebuilt on VDDA by
+the Vgs of a dense replica of a quad switch, so VGB - VCM tracks the switch
+threshold plus a fixed overdrive. bias_en arrives at VDDD levels and is rebuilt on VDDA by
 two minimum inverters.
 
 Sizing
@@ -65,20 +65,26 @@ follows it, which is why the OTA misses its 1.9 mA target at ff.
 
 **Current budget.** The block holds 8 units from VDDA: the two branches of
 the core, two for vz and four for VGB. That is 81 uA at tt, under the
-0.15 mA budget, and the startup bench reads 91 uA with the unit that stands
-in for the OTA's diode.
+0.15 mA budget, and the startup bench reads 101 uA with the two units that
+stand in for the OTA's diode. IBIAS is two unit copies of the nMOS diode,
+20 uA at tt. With one unit the OTA's pMOS diode settled its gate line, which
+the input common-mode loop had loaded by about a fifth more, too slowly for
+the wake-up budget (doc/failures.rst).
 
 **VCM.** vz sits near 0.36 V, and VCM is the ratio of rppd 0.5u/106u to the
 sum with rppd 0.5u/28u, 106/134 = 0.79 of it by length, 0.285 V. The
 target is 0.25 to 0.32 V at every corner, inside the OTA's window (IF
 amplifier note).
 
-**VGB.** The 20u/0.13u replica carries four units. As a diode with its
-source at VSS its Vgs is 0.427, 0.522 and 0.335 V at tt, ss and ff with 40 uA.
-With its source at VCM the body effect and the corner's own current add about
-35 mV, and the startup bench reads VGB - VCM of 0.461, 0.565 and 0.364 V.
-The replica's current also sets how fast VGB charges the lo_bias returns
-after bias_en.
+**VGB.** The replica carries four units. At 20u/0.13u it put VGB - VCM at
+0.461, 0.565 and 0.364 V at tt, ss and ff, about one switch threshold, so
+each switch conducted for about half an LO period. IIP2 needs more overdrive
+(doc/model.rst), so the replica is now a single 2.5u/0.13u device, and its
+higher current density puts VGB - VCM at 0.603, 0.672 and 0.533 V (an
+operating point of the bias block alone). The switches' peak gate-to-channel
+voltage, VGB plus the gate swing less VCM, must stay within 1.32 V at every
+corner, and the balun bench prints it. The replica's current also sets how
+fast VGB charges the lo_bias returns after bias_en.
 
 **Start-up.** With bias_en high, the 0.5u/10u pMOS lifts the kick node (the
 netlist estimates 1 uA), and the 1u/0.5u nMOS on kick pulls pg down, which starts current

@@ -215,8 +215,8 @@ Review of the revised plan
      - The wake bench prints bias_settle_ns (bias_en to VCM, VGB and the VDDA
        current within 1 %); the bias mirrors now settle in 128 ns at ss;
        9 bias clocks (281 ns) hold twice that.
-     - row bias_settle (at most 140 ns) and ready_time at every corner,
-       extracted core
+     - row bias_settle (at most 140 ns with 9 bias clocks, 125 ns since
+       N_BIAS is 8) and ready_time at every corner, extracted core
    * - D2
      - A late LO alone could not bring the macro deck within budget.
      - blocks the CPU budget
@@ -242,3 +242,107 @@ Review of the revised plan
        VGB shift that HOLD adds.
      - rows hold_current and hold_vgb_shift; planted fault
        lo_bias_feed_polarity
+
+Review of the complete sign-off
+-------------------------------
+
+The first complete sign-off met every locked row on the extracted core but
+IIP2. This review worked from that run's own bench data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - IIP2 was 23.3, 23.8 and 24.2 dBm at the worst of ten seeds at tt, ss
+       and ff against 40. In the model, cutting the TIA's common-mode
+       response below 1 GHz to a tenth gave 34.7 dBm, and a thirtieth with
+       0.1 V more gate overdrive gave 43.5 dBm. The TIA's common-mode input
+       impedance was 2.3 kohm with 13 to 20 ohm of differential-to-common-mode
+       conversion at the worst seeds, and its input level spread from 0.19 to
+       0.37 V.
+     - blocks iip2
+     - An input common-mode loop in the OTA, an integrator on the output
+       CMFB's reference, and VGB raised by about 0.14 V within the gate-stress
+       rule.
+     - rows iip2, tia_cm_impedance_10 and _20, tia_dm_to_cm, tia_input_level,
+       tia_output_level (model_iip2, ten seeds at every corner); make
+       seeds-iip2; make iip2-check (doc/model.rst)
+   * - E2
+     - The two-tone transients behind the model's comparison were run from
+       decks that were not kept.
+     - procedural
+     - bench/iip2_check.sp and make iip2-check, run without mismatch and over
+       ten seeds at tt.
+     - doc/iip2_check.csv and doc/model.rst
+   * - E3
+     - The loop bench's triode margin used typed-in vdsat estimates from the
+       first cut.
+     - costs trust in a design figure
+     - The margin is read from each OTA device's own operating point (vds
+       and vdss), the devices found by their terminals in the run's netlist
+       (macdor/oppoint.py, tested).
+     - loop bench at every corner; make crossings (doc/crossings.rst)
+   * - E4
+     - Noise was 13.2 nV/rtHz at tt against the 5 nV/rtHz stretch row,
+       shared by the first stage's sinks, input pair and pull-ups.
+     - costs the stretch row
+     - The noise bench prints each device group's share. A first stage sized
+       toward 5 nV/rtHz lost the output common-mode loop's margin and was not
+       adopted (doc/tia.rst).
+     - noise bench at every corner; stretch row noise_stretch, open
+
+Review of the plan's second revision
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The quadrature pair's LO network split 0 dBm between two baluns, so
+       each gate would get about 0.36 V against 0.5 V.
+     - blocks the pair's LO target
+     - Each balun takes 0 dBm as in the single macro.
+     - not yet run: the pair is not built (signoff/pending)
+   * - F2
+     - Two DC loops on one node: in reset the TIA's switches join its inputs
+       and outputs, and in the pair the four TIA inputs are one DC node.
+     - costs the wake row; breaks the pair's operating point
+     - The input loop's injectors are cut from the inputs while if_rst_n is
+       low and keep their current, so the supply does not step; the output
+       level integrator holds the CMFB's reference at VCM in reset. N_BIAS
+       8 and N_SETTLE 3 come from wake runs that include the release. The
+       pair's shared loop is not built yet.
+     - rows wake, wake_valid_at_ready, ready_time and bias_settle at every
+       corner, extracted core; the pair: not yet run
+   * - F3
+     - A gate-stress rule of VDDA at every corner took away at ss the
+       overdrive that IIP2 needs.
+     - blocks iip2 at ss
+     - The rule is a fixed 1.32 V of peak gate-to-channel voltage.
+     - row gate_stress (balun bench, real VGB and VCM, from the LO's start)
+       at every corner and make crossings
+   * - F4
+     - Cutting only the first stage's noise leaves 6.7 nV/rtHz.
+     - costs the stretch row
+     - Every device group gets a share of the budget; the noise bench prints
+       the shares.
+     - noise bench; doc/tia.rst
+   * - F5
+     - The cost table's caps added to more than CI's 120 minutes on two
+       cores with the pair.
+     - procedural
+     - Caps restated from the measured run; the pair lands only with a
+       measured two-core run that fits.
+     - README cost table from the sign-off log; the pair: not yet run
