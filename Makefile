@@ -49,7 +49,7 @@ model: deps build
 # RUNS OUTSIDE CI
 # Each block's shortest bench at the crossings of the specification's ranges, and 300 seeds of isolation
 CROSSINGS := ff_hot_low ss_bcs ff_wcs ss_hot_low
-CROSSING_BENCHES := startup lobias balun quad trim_step loop seq_cosim wake powerdown
+CROSSING_BENCHES := startup lobias balun quad trim_step loop noise seq_cosim wake powerdown
 
 crossings: deps build
 	bash scripts/runs.sh bench/crossings.toml build/runs/crossings.log "$(CROSSINGS)" "$(CROSSING_BENCHES)"

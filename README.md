@@ -12,7 +12,7 @@ MACDOR is a duty-cycled 5.8 GHz direct-conversion downconverter macro for the re
  PD, CLK ──► macdor_seq ──bias_en, if_rst_n──► bias, lo_bias, tia   ──► READY
 ```
 
-The sequencer raises bias_en as soon as PD falls, synchronises PD in two stages, holds the IF in reset for 9 clocks, releases it and raises READY 3 clocks later. READY therefore rises at most 15 clocks (469 ns at 32 MHz) after PD falls. The counts come from the extracted core at its slowest corner: the bias settles in 128 ns at ss, so 9 clocks hold twice that, and the IF settles about 15 ns after its release, 81 ns before READY.
+The sequencer raises bias_en as soon as PD falls, synchronises PD in two stages, holds the IF in reset for 8 clocks, releases it and raises READY 4 clocks later. READY therefore rises at most 15 clocks (469 ns at 32 MHz) after PD falls. The counts come from the core at its slowest corner: the bias, VCM and the supply current settle within 1 % in about 100 ns at ss, so 8 clocks hold twice that, and the IF, with the input common-mode loop released with it, settles well before READY.
 
 ## Results
 
@@ -126,7 +126,7 @@ Other targets:
 
 | pin | direction | function |
 |---|---|---|
-| RFP, RFN | in | RF input from a 100 ohm differential source, held at VCM by 50 kohm each |
+| RFP, RFN | in | RF input from a 100 ohm differential source, held at VCM by about 500 kohm each |
 | LO | in | LO from a 50 ohm source, 0 dBm at 5.8 GHz |
 | IFP, IFN | out | differential IF, common mode at VCM |
 | TRIM[3:0] | in | balun phase trim, static, tied to code 8 |
