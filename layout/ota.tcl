@@ -108,9 +108,9 @@ proc draw_ota {} {
     # Contacts on the middle 40% of each error amplifier finger, and source M2 shorter still, keep
     # the drains' coupling to icm_tail low
     apply $mosfet ota_icm_pair sg13_lv_pmos 10 0.25 2 {viasrc 40 viadrn 12 diffcov 40}
-    apply $mosfet ota_icm_sink sg13_lv_nmos 2.5 0.13 4
+    apply $mosfet ota_icm_sink sg13_lv_nmos 3.75 0.13 4
     apply $mosfet ota_icm_mirror sg13_lv_nmos 2.5 0.5 2
-    apply $mosfet ota_icm_diode sg13_lv_nmos 0.8 0.13 1
+    apply $mosfet ota_icm_diode sg13_lv_nmos 1.2 0.13 1
     apply $mosfet ota_park_n sg13_lv_nmos 5 0.13 2
     apply $mosfet ota_ocm_pair sg13_lv_pmos 4 1 1
     apply $mosfet ota_ocm_mirror sg13_lv_nmos 2 2 1
@@ -283,8 +283,8 @@ proc draw_ota {} {
         apply $strap $x 4 0.51 0 14.0 14.55
         apply $rect m3 [expr {$x - $side * 1.165}] 14.55 [expr {$x - $side * 0.1}] 17.4
         apply $rect m3 [expr {$side * 21.9}] 12.3 [expr {$side * 23.2}] 13.4
-        apply $stack 2 4 [expr {$side * 24.9}] 12.23
-        apply $rect m4 [expr {$side * 24.6}] 11.93 [expr {$side * 25.2}] 19.1
+        apply $stack 2 4 [expr {$side * 24.9}] 15.795
+        apply $rect m4 [expr {$side * 24.6}] 15.495 [expr {$side * 25.2}] 19.1
         apply $stack 4 5 [expr {$side * 24.9}] 18.8
 
         # injector node
@@ -296,7 +296,7 @@ proc draw_ota {} {
     apply $place ota_icm_diode 26.9 11.5
     apply $rect m2 26.545 11.28 26.745 12.325
     apply $rect m2 26.3 11.95 26.85 12.35
-    apply $rect m2 26.645 10.5 27.155 10.98
+    apply $rect m2 26.645 10.3 27.155 10.78
     apply $rect m2 27.055 11.3 27.6 11.7
     apply $stack 2 4 26.6 12.15
     apply $rect m4 26.3 11.85 26.9 19.1

@@ -71,9 +71,9 @@ xmicm_mirror1 icm_mirror icm_mirror VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.9
 xmicm_mirror2 icm_x icm_mirror VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u
 * The feed matches the diode's share of the injector current, so the amplifier balances with no offset
 xmicm_feed icm_x IBIAS VDDA VDDA sg13_lv_pmos w=1.8u l=0.4u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u  ; 7.2 uA
-xmicm_diode icm_x icm_x VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xmicm_sink1 icm_injp icm_x VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.5u ps=17.1u  ; 12.5x the diode, 90 uA
-xmicm_sink2 icm_injn icm_x VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.5u ps=17.1u  ; 12.5x the diode, 90 uA
+xmicm_diode icm_x icm_x VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmicm_sink1 icm_injp icm_x VSS VSS sg13_lv_nmos w=15u l=0.13u ng=4 ad=2.85p as=3.98p pd=16.5u ps=24.6u  ; 12.5x the diode, 90 uA
+xmicm_sink2 icm_injn icm_x VSS VSS sg13_lv_nmos w=15u l=0.13u ng=4 ad=2.85p as=3.98p pd=16.5u ps=24.6u  ; 12.5x the diode, 90 uA
 xmicm_source1 icm_injp IBIAS VDDA VDDA sg13_lv_pmos w=22.5u l=0.4u ng=10 ad=4.28p as=4.99p pd=26.3u ps=31.9u  ; 9x, 90 uA
 xmicm_source2 icm_injn IBIAS VDDA VDDA sg13_lv_pmos w=22.5u l=0.4u ng=10 ad=4.28p as=4.99p pd=26.3u ps=31.9u  ; 9x, 90 uA
 
