@@ -21,9 +21,8 @@ way, so the LO swing on LOM does not move it.
   and 11 x 487 / 498 = 10.8 fF off, a step of 29.6 fF.
 - The four bits hold 1 + 2 + 4 + 8 = 15 units, 444 fF of range above a fixed
   161 fF of depleted units.
-- The sweep below gives 7.8 degrees over the range, about 0.019 degree a fF
-  at LOM. The 8 degrees planned would need 426 fF, and the 0.6 degree limit
-  on a step allows up to 32 fF a unit.
+- The sweep below gives 8.03 degrees over the range, about 0.019 degree a
+  fF at LOM, and the 0.6 degree limit on a step allows up to 32 fF a unit.
 
 The trim_bank bench reads the LOM capacitance at 5.8 GHz for every code on
 the extracted bank (``signoff run signoff/trim_bank.toml``):
@@ -63,7 +62,9 @@ Sweep
 
 ``make trim-sweep`` runs the isolation bench on the extracted core at tt
 with no mismatch for each of the 16 codes and writes doc/trim_sweep.csv and
-doc/trim_sweep.png. The run recorded here chose code 8.
+doc/trim_sweep.png. The run recorded here, on the core with the input
+common-mode loop, the raised VGB and the retuned gate trims (commit f0253e0),
+chose code 8 again.
 
 .. image:: trim_sweep.png
 
@@ -76,50 +77,52 @@ doc/trim_sweep.png. The run recorded here chose code 8.
      - Balun phase error (deg)
      - V(LOM) (mV)
    * - 0
-     - 60.45
-     - 82.97
-     - 4.83
-     - 0.26
+     - 61.90
+     - 85.39
+     - 5.07
+     - 0.25
    * - 4
-     - 65.48
-     - 82.96
-     - 2.69
+     - 66.33
+     - 85.38
+     - 2.86
      - 0.18
    * - 7
-     - 69.99
-     - 82.96
-     - 1.11
+     - 69.73
+     - 85.37
+     - 1.24
      - 0.12
    * - 8
-     - 70.42
-     - 82.95
-     - 0.58
+     - 69.99
+     - 85.36
+     - 0.70
      - 0.11
    * - 9
-     - 69.70
-     - 82.95
-     - 0.07
+     - 69.52
+     - 85.36
+     - 0.16
      - 0.09
    * - 12
-     - 65.02
-     - 82.94
-     - -1.47
+     - 65.91
+     - 85.35
+     - -1.42
      - 0.03
    * - 15
-     - 61.17
-     - 82.93
-     - -2.98
+     - 62.47
+     - 85.33
+     - -2.97
      - -0.02
 
-The phase falls in 15 monotonic steps of 0.51 to 0.54 degree, 7.8 degrees in
-all, against the 8 degrees planned for the bank. The extracted LOM wiring
-adds about 48 fF of fixed capacitance, which the schematic's 12 fF estimate
-did not hold, and that shortens the range. The single-ended peak sits one
-code below the zero of the phase error, because the gate amplitudes are not
-equal either. The differential figure stays near 83 dB at every code: with
-no mismatch the only differential leak is the layout's own asymmetry (RFP
-runs in the quad's outer columns and RFN in its inner ones), which the trim
-does not reach.
+The phase falls in 15 monotonic steps of 0.51 to 0.55 degree, 8.03 degrees
+in all, which meets the 8 degrees planned for the bank. The first sweep of
+the drawn core gave 7.8 degrees, because the extracted LOM wiring adds about
+48 fF of fixed capacitance that the schematic's 12 fF estimate did not hold.
+The gate trims that were cut by 10 fF when VGB rose (doc/balun.rst) moved
+the balance enough to restore the range. The single-ended peak sits one code
+below the zero of the phase error, because the gate amplitudes are not equal
+either. The differential figure stays near 85 dB at every code: with no
+mismatch the only differential leak is the layout's own asymmetry (RFP runs
+in the quad's outer columns and RFN in its inner ones), which the trim does
+not reach.
 
 Code steps
 ----------
