@@ -42,6 +42,11 @@ currents at n = 0.
   on the 10 MHz grid, and the system is solved again for the output. The
   intercept is the EMF at which the extrapolated fundamental and IM2 outputs
   meet, quoted as available power of the 100 ohm source.
+- The TIA adds a product of its own, H2 V(f2) conj(V(f1)) at the output,
+  where V(f1) and V(f2) are the output phasors of the two tones (peak,
+  e^{j omega t}) and H2 is a complex coefficient in 1/V. It is added to the
+  ring's IM2 output before the intercept. A symmetric TIA driven
+  differentially has none, so H2 comes from mismatch.
 - DC offset and LO leakage come from the gate feedthrough: an overlap
   capacitance to each terminal and a channel charge proportional to g_k,
   half to each terminal, driven by the gate waveform and mixed by the ring on
@@ -71,19 +76,43 @@ through the sign-off header and cells in their run folder.
      - DC level and first three harmonics of LOP and LON
    * - bench/model_tia.sp
      - the TIA with the bias block, the RF pins' bias resistors and the
-       macro's IF load, a unit AC current into one input at a time
+       macro's IF load, a unit AC current into one input at a time; then
+       two transients of 200 ns with differential currents of 12.5 uA at
+       10 and 20 MHz from 166 ohm across the inputs, the 20 MHz one
+       reversed in the second run
      - Z and T on the grids 1 kHz, 10 MHz and 20 MHz plus every multiple of
-       the LO to the ninth; the input DC level
+       the LO to the ninth; the input DC level; H2 from the output over
+       100 to 200 ns, the sum of the runs giving the fundamental and the
+       difference the 20 MHz tone and the product
    * - bench/model_core.sp (model_gain only)
      - the core with its enables high from the start, LO and RF from 0,
        reltol 1e-3 and a 4 ps ceiling as in the macro bench
      - the transistors' gain over the IF period from 40 ns
 
 A missing, garbled or empty record, an ngspice error, a gate swing under
-0.1 V or a TIA record without a grid point stops the model with an error. Each
+0.1 V, a TIA record without a grid point or a two-tone pair whose 20 MHz tone
+is not reversed stops the model with an error. Each
 bench draws its own mismatch, so the switches of model_switch are not the
 same draw as the quad that loads the balun; each figure is one sample of the
-same statistics.
+same statistics. The two-tone transients run in the same deck as the AC grids,
+so H2 and Z come from one draw of the TIA.
+
+The term was checked on the schematic OTA at tt (``signoff sim`` with
+``--schematic``). H2 is 2e-6 /V without mismatch and 7e-5 to 1.2e-3 /V, with
+no preferred phase, over the ten seeds of model_iip2, whose worst seed falls
+from 52.8 dBm without the term to 39.3 dBm with it. Without mismatch the model
+gives 94.8 dBm (110.4 dBm without the term), while the two-tone transient of
+the core (bench/iip2_check.sp) gives 53.9 dBm. The same transient with the
+OTA replaced by ideal amplifiers gives 49.4 dBm, so that floor comes from the
+ring and its drive, which the model does not describe, and not from the TIA.
+
+Over ten seeds the core's transient gives 32.8 to 50.8 dBm (median 43.5 dBm)
+with tones of 8.9 mV EMF, against 39.3 to 71.0 dBm (median 48.0 dBm) from the
+model, whose draws are not the core's. At the transient's own 35.6 mV it gives
+16.4 to 42.1 dBm, because the product grows faster than the square at that
+output level (0.34 V a tone), as it does in the TIA deck at 0.25 V. We
+therefore take H2 at 32 mV a tone and compare the model with the transient at
+small tones.
 
 Agreement
 ---------

@@ -22,6 +22,7 @@ SAMPLES = 1024  # time points a LO period for the switching functions
 R_SOURCE = 100.0  # floating differential RF source
 R_PIN_BIAS = 500e3  # each RF pin to VCM in the core
 DC_PROXY = 1e3  # the TIA bench's stand-in for DC
+TWO_TONE_START = 100e-9  # the TIA's two-tone window, one IF period from here
 
 # Each switch joins one RF pin to one IF node under one gate, as in spice/quad.spice
 RING = {"rfp-ifqp": ("rfp", "ifqp", "lop"), "rfn-ifqn": ("rfn", "ifqn", "lop"),
@@ -143,6 +144,7 @@ class Amplifier:
     input_level: float = 0.0  # DC level of the inputs, which the ring's channels take
     reference_level: float = 0.0  # VCM
     output_level: float = 0.0  # output common mode
+    second_order: complex = 0j  # output at f2 - f1 per V(f2) conj(V(f1)) of the output, 1/V
 
     def _index(self, frequency):
         index = int(np.argmin(np.abs(self.frequencies - abs(frequency))))
@@ -374,7 +376,11 @@ class Ring:
             current = 0.5 * body @ (squares[rf] - squares[intermediate])
             injected[rf] = injected[rf] - current
             injected[intermediate] = injected[intermediate] + current
-        return self.solve(F_IF, injected=injected)["output"]
+        ring = self.solve(F_IF, injected=injected)["output"]
+
+        # the TIA's own product of its two output tones
+        own = self.amplifier.second_order * second["output"] * np.conj(first["output"])
+        return ring + own
 
     def iip2_dbm(self):
         """Input second-order intercept as available power of the RF source, dBm."""
@@ -511,6 +517,37 @@ def read_amplifier(folder, log="model_tia.log"):
     return amplifier
 
 
+def read_tia_second_order(folder, records=("tia_two_plus.txt", "tia_two_minus.txt"), start=TWO_TONE_START):
+    """The TIA's own product at 10 MHz per V(20 MHz) conj(V(10 MHz)) of its differential output, from two
+    runs whose 20 MHz tone has opposite signs, over one IF period from start."""
+    stop = start + 1 / F_IF
+    firsts, seconds, outputs = [], [], []
+    for name in records:
+        data = _record(folder, name)
+        time = data["time"]
+        try:
+            firsts.append(measure.tone(time, measure.column(data, "tone1"), F_IF, start, stop))
+            seconds.append(measure.tone(time, measure.column(data, "tone2"), F_TONE, start, stop))
+            output = measure.column(data, "outp") - measure.column(data, "outn")
+            outputs.append({frequency: measure.tone(time, output, frequency, start, stop) for frequency in (F_IF, F_TONE)})
+        except measure.MeasureError as error:
+            raise ModelError(f"{name}: {error}") from None
+    if min(abs(firsts[0]), abs(seconds[0])) < 0.1:
+        raise ModelError(f"a TIA tone source is idle: {abs(firsts[0]):.3g} and {abs(seconds[0]):.3g} V")
+    if abs(firsts[1] - firsts[0]) > 1e-2 * abs(firsts[0]):
+        raise ModelError("the TIA's 10 MHz tone differs between the runs")
+    if abs(seconds[1] + seconds[0]) > 1e-2 * abs(seconds[0]):
+        raise ModelError("the TIA's 20 MHz tone is not reversed between the runs")
+
+    # the sum of the runs holds the fundamental, the difference the 20 MHz tone and the product
+    fundamental = (outputs[0][F_IF] + outputs[1][F_IF]) / 2
+    tone = (outputs[0][F_TONE] - outputs[1][F_TONE]) / 2
+    product = (outputs[0][F_IF] - outputs[1][F_IF]) / 2
+    if min(abs(fundamental), abs(tone)) < 1e-3:
+        raise ModelError(f"the TIA gives {abs(fundamental) * 1e3:.3g} and {abs(tone) * 1e3:.3g} mV for its two tones")
+    return complex(product / (tone * np.conj(fundamental)))
+
+
 def transistor_gain_db(folder, record="core.txt", start=40e-9):
     """Gain of the core's own transient, RF pins at LO plus IF to the IF output, over one whole IF period."""
     data = _record(folder, record)
@@ -554,7 +591,8 @@ def run_deck(name, folder, header, netlist):
 
 
 def ring_from_folder(folder):
-    return Ring(read_switches(folder), read_drive(folder), read_amplifier(folder))
+    amplifier = replace(read_amplifier(folder), second_order=read_tia_second_order(folder))
+    return Ring(read_switches(folder), read_drive(folder), amplifier)
 
 
 def figures(ring):

@@ -120,6 +120,50 @@ def test_intercept_in_dbm():
     assert model.intercept_dbm(1.0, 0.0, 100.0) == math.inf
 
 
+def rotating_amplifier(h2=0j):
+    """An ideal TIA whose transimpedance lags by 2 degrees a MHz, with its own second-order term h2."""
+    amplifier = model.Amplifier.ideal(FEEDBACK, model.all_grids())
+    lag = np.exp(-1j * np.radians(2.0) * amplifier.frequencies / 1e6)
+    return model.Amplifier(amplifier.frequencies, amplifier.impedances, amplifier.transimpedances * lag[:, None],
+                           second_order=h2)
+
+
+def ideal_output(frequency):
+    """Output of the ideal ring for a tone of unit EMF at the LO plus frequency, through rotating_amplifier."""
+    return 2 / math.pi * FEEDBACK / RON * np.exp(-1j * np.radians(2.0) * frequency / 1e6)
+
+
+def test_tia_second_order_sets_the_intercept():
+    # The product is h2 V(20 MHz) conj(V(10 MHz)), at 40 - 2 * 20 + 2 * 10 = 20 degrees
+    h2 = 2e-3 * np.exp(1j * np.radians(40.0))
+    ring = ideal_ring(amplifier=rotating_amplifier(h2))
+    expected = h2 * ideal_output(model.F_TONE) * np.conj(ideal_output(model.F_IF))
+    assert ring.im2_output() == pytest.approx(expected, rel=1e-4)
+    assert np.degrees(np.angle(ring.im2_output())) == pytest.approx(20.0, abs=0.01)
+    emf = 1 / (abs(h2) * abs(ideal_output(model.F_TONE)))
+    assert ring.iip2_dbm() == pytest.approx(10 * math.log10(emf ** 2 / (8 * 1e-3) / 1e-3), abs=0.01)
+
+
+def test_tia_second_order_adds_to_the_ring_product():
+    # One switch with a body term, and an h2 that cancels its product exactly
+    switches = {name: model.ideal_switch(RON, 0.0) for name in model.RING}
+    plain = switches["rfp-ifqp"]
+    switches["rfp-ifqp"] = model.Switch(plain.vgs, plain.conductance, 0.02 * (plain.conductance > 0), plain.v_on)
+    body = ideal_ring(amplifier=rotating_amplifier(), switches=switches).im2_output()
+    h2 = -body / (ideal_output(model.F_TONE) * np.conj(ideal_output(model.F_IF)))
+    cancelled = ideal_ring(amplifier=rotating_amplifier(h2), switches=switches).im2_output()
+    doubled = ideal_ring(amplifier=rotating_amplifier(-h2), switches=switches).im2_output()
+    assert abs(cancelled) < 1e-3 * abs(body)
+    assert doubled == pytest.approx(2 * body, rel=1e-4)
+
+
+def test_zero_tia_second_order_leaves_the_ring_product():
+    ring = soft_ring(threshold_shift=0.01)
+    assert ring.amplifier.second_order == 0
+    assert ring.iip2_dbm() == pytest.approx(70.01255398062078, abs=1e-9)
+    assert ring.im2_output() == pytest.approx(-0.0021887810196076717 + 2.9784321863077506e-06j, rel=1e-9)
+
+
 def test_threshold_mismatch_lowers_iip2():
     assert soft_ring(threshold_shift=0.005).iip2_dbm() > soft_ring(threshold_shift=0.02).iip2_dbm() + 6
 
@@ -151,6 +195,23 @@ def write_columns(path, names, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
+H2 = 5e-4 * np.exp(-1j * np.radians(165.0))  # the TIA's own second-order term in the synthetic records
+
+
+def write_two_tone(folder, h2=H2, signs=(1, -1), names=("tia_two_plus.txt", "tia_two_minus.txt")):
+    """The TIA's two-tone records: 30 mV at -100 degrees and 28 mV at -130 degrees at the output, and h2's product."""
+    time = np.arange(0, 200e-9 + 1e-13, 0.1e-9)
+    first = 0.030 * np.exp(-1j * np.radians(100.0))
+    for sign, name in zip(signs, names):
+        second = sign * 0.028 * np.exp(-1j * np.radians(130.0))
+        output = sum(np.real(phasor * np.exp(2j * np.pi * frequency * time)) for phasor, frequency in
+                     ((first, model.F_IF), (second, model.F_TONE), (h2 * second * np.conj(first), model.F_IF)))
+        write_columns(folder / name, ["time", "v(tone1)", "v(tone2)", "v(outp)", "v(outn)"],
+                      np.column_stack([time, np.sin(2 * np.pi * model.F_IF * time),
+                                       sign * np.sin(2 * np.pi * model.F_TONE * time),
+                                       0.27 + output / 2, 0.27 - output / 2]))
+
+
 def write_bench_folder(folder, rfp_lop=0.03, rfp_lon=0.031, rfn_lop=0.032, rfn_lon=0.033):
     """Synthetic records of the three block benches: square-law switches, a sinusoidal LO, a flat TIA."""
     (folder / "model_switch.log").write_text("vdda_v = 1.2\nvcm_v = 0.28\nvgb_v = 0.73\ncgate_on = 1.0e-13\ncgate_off = 7.0e-14\n")
@@ -177,6 +238,7 @@ def write_bench_folder(folder, rfp_lop=0.03, rfp_lon=0.031, rfn_lop=0.032, rfn_l
                     rows.append([frequency, own, 0.0, other, 0.0, sign * FEEDBACK, 0.0])
                 names = ["frequency", "v(ifqp)", "v(ifqp)", "v(ifqn)", "v(ifqn)", "v(outp,outn)", "v(outp,outn)"]
                 write_columns(folder / f"tia_{side}_{grid_name}_{half}.txt", names, rows)
+    write_two_tone(folder)
 
 
 def test_bench_folder_gives_each_switch_its_own_record(tmp_path):
@@ -204,7 +266,7 @@ def test_bench_folder_reads_drive_and_amplifier(tmp_path):
 
 
 @pytest.mark.parametrize("missing", ["switch_rfn_high.txt", "balun.txt", "tia_n_if_below.txt", "model_switch.log",
-                                     "model_tia.log"])
+                                     "model_tia.log", "tia_two_plus.txt", "tia_two_minus.txt"])
 def test_missing_bench_data_fails(tmp_path, missing):
     write_bench_folder(tmp_path)
     (tmp_path / missing).unlink()
@@ -217,12 +279,42 @@ def test_missing_bench_data_fails(tmp_path, missing):
     ("tia_p_if_above.txt", "frequency v(ifqp) v(ifqp) v(ifqn)\n1e7 1 0 1\n"),
     ("balun.txt", "time lop lon vcm vgb\n0 0.7 0.7 0.28 oops\n"),
     ("model_switch.log", "vdda_v = 1.2\nvcm_v = 0.28\ncgate_on = 1e-13\n"),
+    ("tia_two_plus.txt", "time v(tone1) v(tone2) v(outp) v(outn)\n0 0 0 0.27 0.27\n1e-10 0 0 0.27 oops\n"),
+    ("tia_two_minus.txt", "time v(tone1) v(tone2) v(outp)\n0 0 0 0.27\n1e-10 0 0 0.27\n"),
 ])
 def test_garbled_bench_data_fails(tmp_path, name, text):
     write_bench_folder(tmp_path)
     (tmp_path / name).write_text(text)
     with pytest.raises(model.ModelError):
         model.ring_from_folder(tmp_path)
+
+
+def test_tia_second_order_from_the_records_in_both_orders(tmp_path):
+    write_bench_folder(tmp_path)
+    assert model.read_tia_second_order(tmp_path) == pytest.approx(H2, rel=1e-4)
+    swapped = model.read_tia_second_order(tmp_path, records=("tia_two_minus.txt", "tia_two_plus.txt"))
+    assert swapped == pytest.approx(H2, rel=1e-4)
+    assert model.ring_from_folder(tmp_path).amplifier.second_order == pytest.approx(H2, rel=1e-4)
+
+
+def test_tia_records_without_a_product_give_zero(tmp_path):
+    write_two_tone(tmp_path, h2=0)
+    assert abs(model.read_tia_second_order(tmp_path)) < 1e-9
+
+
+@pytest.mark.parametrize("signs", [(1, 1), (1, 0)])
+def test_tia_records_without_a_reversed_tone_fail(tmp_path, signs):
+    write_two_tone(tmp_path, signs=signs)
+    with pytest.raises(model.ModelError):
+        model.read_tia_second_order(tmp_path)
+
+
+def test_tia_records_cut_short_fail(tmp_path):
+    write_two_tone(tmp_path)
+    path = tmp_path / "tia_two_minus.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:1500]) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_tia_second_order(tmp_path)
 
 
 def test_amplifier_without_a_grid_point_fails(tmp_path):
