@@ -4,10 +4,10 @@ MACDOR iip2_check: two tones at LO plus 10 and 20 MHz into the core, run with th
 .include trim_code.sp
 
 * STEP CONTROL
-* reltol 1e-4 with a 4 ps ceiling leaves about 2 uV of noise in the IM2 output, the difference of two
-* runs. The tones are therefore 35.6 mV EMF each, where the IM2 output is near 30 uV without mismatch
-* and the fundamental is 0.2 dB compressed. Half that EMF gave 0.6 dB more IIP2 and a quarter 5 dB less,
-* and reltol 1e-5 moved the figure by 0.2 dB at 3.5 times the CPU time.
+* Tones of 8.9 mV EMF each, the specification's -40 dBm. At 35.6 mV the IF swings 0.25 to 0.34 V a tone
+* and the TIA's own product grows 3 to 8 times faster than the square under mismatch, which reads IIP2
+* 10 to 20 dB low. reltol 1e-4 with a 4 ps ceiling leaves about 2 uV of noise in the IM2 output, so the
+* figure without mismatch, where the product is a few uV, is a bound rather than a measurement.
 .option reltol=1e-4
 
 * SUPPLIES AND ENABLES
@@ -19,7 +19,7 @@ vhold hold 0 0
 * LO AND RF
 * Two tones in series from a floating 100 ohm source. LO and RF start at 0, and 5.8, 5.81 and 5.82 GHz
 * are commensurate over the 100 ns window from 40 ns.
-.param tone_emf=35.6m tone_sign=1
+.param tone_emf=8.9m tone_sign=1
 vlo los 0 sin(0 0.6325 5.8g)
 rlo los lo 50
 vrf1 rfsp rfsm sin(0 {tone_emf} 5.81g)

@@ -5,12 +5,19 @@ The quad's IF current goes into a fully differential transimpedance stage.
 The OTA is a two-stage Miller amplifier with a pMOS input pair in weak
 inversion, whose wells sit on their common source, and an nMOS second stage.
 Resistive CMFB senses the outputs through two 25 kohm rppd resistors and
-compares their midpoint with VCM in its own split-tail error amplifier, which
-sets the first-stage sinks. Around the OTA, rppd resistors Rf and cap_cmim
-capacitors Cf close the loop, each IF node has 2 pF of Cif to VSS, and
-transmission gates short Cf and the outputs while if_rst_n is low. Every
-current is a ratio of the bias block's 10 uA (at tt), mirrored by pMOS of
-L = 0.4 um.
+compares their midpoint with a reference in its own split-tail error
+amplifier, which sets the first-stage sinks. A slow integrator moves that
+reference until the outputs sit at VCM. An input common-mode loop holds the
+IF nodes at VCM with a low common-mode impedance, which keeps the ring's
+channels from following the signal (doc/model.rst, IIP2). Around the OTA,
+rppd resistors Rf and cap_cmim capacitors Cf close the loop, each IF node has
+3 pF of Cif to VSS, and transmission gates short Cf and the outputs while
+if_rst_n is low. Every current is a ratio of the bias block's 10 uA unit (at
+tt), mirrored by pMOS of L = 0.4 um from a two-unit diode.
+
+The OTA has separate pins for the CMFB's sense resistors (SENSEP, SENSEN) and
+for the input loop's injectors (INJP, INJN), which the TIA joins to the
+outputs and the inputs. The loop bench breaks each loop there.
 
 Sizing
 ------
@@ -34,9 +41,9 @@ The comment beside Rf in spice/tia.spice gives 1.3 kohm. The kit's rppd
 gives 1457 ohm for that geometry at tt, and the arithmetic here uses that.
 
 **Bandwidth.** Cf is cap_cmim 10u x 10u, 0.15 pF by area, so Rf Cf is
-219 ps against Cif (Rs/2 + Ron) of 168 ps at tt. Far above both corners the
-noise gain tends to 1 + Cif/Cf = 14.3, against 18.4 at low frequency, so the
-feedback factor changes by under 30 % up to the crossover. The noise gain is
+219 ps against Cif (Rs/2 + Ron) of 251 ps at tt. Far above both corners the
+noise gain tends to 1 + Cif/Cf = 21, against 18.4 at low frequency, so the
+feedback factor changes by under 15 % up to the crossover. The noise gain is
 taken as 1 + Rf / (Rs/2 + Ron), and the closed-loop bandwidth as the loaded
 GBW over it. For 40 MHz the OTA needs:
 
@@ -71,10 +78,93 @@ triode margin at ff (34.1 mV). The crossings of the ranges bring it down to
 11.3 mV, which is an open item.
 
 **Supply current.** The OTA holds 40 (tail) + 2 x 2 (pull-ups) + 2 x 50
-(loads) + 2 x 4 (CMFB tails) + 1 (diode) = 153 units of the bias current,
-1.53 mA at 10 uA. The bias block adds 8 units, so the loop bench's circuit
-holds 161. With the startup bench's bias currents (10.34, 6.09 and 16.18 uA)
-that is 1.66 mA at tt, 0.98 mA at ss and 2.61 mA at ff.
+(loads) + 2 x 4 (CMFB tails) + 2 (diode) + 11 (input loop's amplifier) +
+2 x 9 (injector sources) + 0.7 (injector feed) = 184 units of the bias
+current, 1.90 mA at 10.34 uA. The level integrator's 0.3 uA is negligible.
+With the bias block's 8 units the loop bench's circuit holds 192 units,
+1.98 mA at tt. The input loop adds 0.30 mA of that, inside its 0.35 mA
+budget.
+
+**Input common-mode loop.** The ring's IIP2 needs the IF nodes' common-mode
+impedance at 10 and 20 MHz at most 230 ohm (a tenth of the plain TIA's
+2.3 kohm) and their DC level within 20 mV of VCM. A pMOS error amplifier
+compares the mean of INP and INN (two 40u/0.25u devices) with VCM (two more),
+on a 110 uA tail, and its nMOS mirror load turns the difference into a
+current into icm_x. There a 1.2u/0.13u diode, fed with 7.2 uA, sets the gate
+of two 15u/0.13u injectors at a 12.5:1 ratio, which sink 90 uA from each
+input against 90 uA pMOS sources. The feed is the diode's share of the
+injector current, so the amplifier balances with no systematic offset.
+
+- Cif (3 pF a side) is the loop's dominant pole, and the common-mode
+  impedance is about 1 / (gm_eff/2 + j w Cif) a side, where gm_eff is the
+  amplifier's transconductance times its gain into icm_x times the 12.5
+  ratio.
+- icm_x is the second pole, at the diode's gm over the injectors' gate
+  capacitance and the reference pair's drains. With L = 0.2 um injectors at a
+  16.7:1 ratio it sat near 65 MHz and left 35 degrees of margin with VCM held
+  stiff. Short injectors, the lower ratio and 1 pF more Cif a side put the
+  loop's crossing near 100 MHz at ss with 60 degrees of margin after
+  extraction.
+- The loop depends on VCM's own impedance, because the reference pair and
+  the RF pins' bias resistors load it: with VCM held by 1 pF the schematic
+  margin at ss is 55 degrees against 63 with the bias block alone.
+- While if_rst_n is low the TIA's switches join its inputs and outputs, which
+  the output CMFB already holds. Series nMOS switches then cut the injectors
+  from INJP and INJN, and the injectors keep their current, so the supply
+  current does not step at the release.
+
+**Output level integrator.** The CMFB's error amplifier is degenerated for
+its phase margin, so it has little DC gain, and its outputs sat up to 53 mV
+from VCM over 16 seeds at tt once the input loop held the inputs. A 5T
+amplifier on 0.33 uA compares the sense node with VCM and integrates on
+0.2 pF into the reference gate of the CMFB's error amplifier (cmfb_ref). Its
+crossing near 4 MHz sits a decade under the CMFB loop's. While if_rst_n is
+low, cmfb_ref is held at VCM and the integrator's tail is off, so it starts
+from VCM and never drives current into the VCM divider.
+
+**Noise.** The noise bench's summary at 100 kHz (tt, extracted OTA) gives
+14.2 nV/rtHz, 201 nV2/Hz in all, 89 % of the OTA's part flicker:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Share (%)
+     - Input-referred (nV/rtHz)
+     - Budget for 5 nV/rtHz (nV/rtHz)
+   * - Input pair
+     - 37.7
+     - 8.7
+     - 2.8
+   * - First-stage sinks
+     - 38.6
+     - 8.8
+     - 2.8
+   * - CMFB and pull-ups
+     - 11.1
+     - 4.7
+     - 2.1
+   * - Input common-mode loop
+     - 11.8
+     - 4.9
+     - 1.6
+   * - Ring, Rf, output stage
+     - 0.8
+     - 1.2
+     - 1.2
+
+The budget gives the input loop a tenth of 25 nV2/Hz and splits the rest by
+today's shares. Every OTA group must fall by 8 to 10 times in power, so by
+the same factor in gate area at fixed current, since flicker dominates. On
+the schematic we sized the first stage toward it: an 800u/1.5u input pair
+(2400 um2 of gate against 400), sinks and CMFB diode three times longer at
+the same W/L, and 14 kohm of rppd in each pull-up's source. That reached
+8.5 nV/rtHz at tt at the same current, but the sinks' gate area slowed the
+CMFB gate node until the output common-mode loop had no phase margin left.
+Sinks only twice as long gave 9.2 nV/rtHz at a 31 degree margin. Neither
+meets the 50 degree row, so neither was adopted, and the stretch row stays
+open. A CMFB that drives the sinks from a lower impedance, or sinks
+degenerated with rppd in place of a longer channel, would be the next step.
 
 Results
 -------
