@@ -266,3 +266,39 @@ the outputs. A common-mode loop on the inputs with enough gain at 10 MHz and
 the phase margin to go with it, or a VGB that follows the ring's actual DC
 level, is a redesign of the drawn OTA and the bias block, and it stays open
 in signoff/pending with the figures above.
+
+Attempts on the redesigned amplifier
+------------------------------------
+
+With the input common-mode loop, the output level integrator and VGB raised
+by about 0.14 V, model_iip2 before the TIA's own product was added gave
+48.4 to 53.6 dBm at the worst of ten seeds at tt, ss and ff (schematic OTA,
+``signoff sim`` design runs). The TIA's product under mismatch, measured by
+the two-tone run in the TIA bench, then set the figure. Each attempt below
+is model_iip2 over the ten seeds at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - worst of 10 at tt
+   * - 5
+     - the redesigned amplifier as drawn (extracted OTA)
+     - 37.0 dBm
+   * - 6
+     - Rf 2u/7u with Cf scaled, 3.4 dB less gain (extracted OTA)
+     - 37.8 dBm
+   * - 7
+     - Miller capacitors 0.40 to 0.25 pF, more loop gain at 10 MHz
+       (schematic OTA, whose own baseline is 39.2 dBm)
+     - 39.1 dBm
+
+On the schematic at tt, an ideal Rf (38.9 dBm), the reset switches removed
+(39.2), the integrator off (39.4) and pull-ups of 16 times the area (39.4)
+left the worst seed where it was, and with the input loop disconnected it
+fell to 29.5 dBm. The product does not shrink with loop gain and grows as
+Rf falls, so it seems to come from the input side of the OTA, but its device
+is not found. The last ``make signoff`` run gave a worst of 30.4 dBm at ss,
+seed 6, and the row stays open. These figures have not been checked against
+make iip2-check on the final design.
