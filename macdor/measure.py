@@ -91,6 +91,15 @@ def tone(time, values, frequency, start, stop):
     return 2 * np.sum(pieces) / (stop - start)
 
 
+def intercept_dbm(fundamental, second, source_resistance):
+    """Available power at which a fundamental of `fundamental` V a volt of EMF meets a second-order
+    product of `second` V a volt squared."""
+    if second == 0:
+        return math.inf
+    emf = fundamental / second
+    return 10 * math.log10(emf ** 2 / (8 * source_resistance) / 1e-3)
+
+
 def two_tone(plus, minus, first_frequency, second_frequency, if_frequency, start, periods=1):
     """Fundamental (V a volt of EMF) and IF-rate second-order product (V a volt squared) from two runs
     whose second tone has opposite signs, over whole IF periods from start."""
@@ -356,8 +365,6 @@ def command_larger(args):
 
 
 def command_iip2(args):
-    # macdor.model imports this module, so its intercept is imported here
-    from macdor.model import intercept_dbm
     plus, minus = _record(args.dir, args.plus), _record(args.dir, args.minus)
     result = two_tone(plus, minus, args.first_frequency, args.second_frequency, args.if_frequency, args.start, args.periods)
     if result["fundamental_v"] < RF_FLOOR:

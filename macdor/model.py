@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from macdor import measure
+from macdor.measure import intercept_dbm
 
 ROOT = Path(__file__).resolve().parents[1]
 F_LO = 5.8e9
@@ -195,15 +196,6 @@ class Amplifier:
         return cls(frequencies, np.zeros((len(frequencies), 2, 2), complex), transimpedances)
 
 
-def intercept_dbm(fundamental, second, source_resistance):
-    """Available power at which a fundamental of `fundamental` V a volt of EMF meets a second-order
-    product of `second` V a volt squared."""
-    if second == 0:
-        return math.inf
-    emf = fundamental / second
-    return 10 * math.log10(emf ** 2 / (8 * source_resistance) / 1e-3)
-
-
 def grid(offset):
     return offset + F_LO * np.arange(-HARMONICS, HARMONICS + 1)
 
@@ -355,8 +347,9 @@ class Ring:
         gate = min(abs(self.drive.lop[1]), abs(self.drive.lon[1]))
         return measure.decibels(gate / max(leak, 1e-18))
 
-    def im2_output(self):
-        """Differential IF output at f2 - f1 for two tones of unit EMF at LO + 10 MHz and LO + 20 MHz."""
+    def im2_parts(self):
+        """The ring's and the TIA's parts of the differential IF output at f2 - f1, for two tones of unit
+        EMF at LO + 10 MHz and LO + 20 MHz."""
         first, second = self._tone(F_IF), self._tone(F_TONE)
         size = 2 * HARMONICS + 1
 
@@ -380,15 +373,26 @@ class Ring:
 
         # the TIA's own product of its two output tones
         own = self.amplifier.second_order * second["output"] * np.conj(first["output"])
-        return ring + own
+        return ring, own
 
-    def iip2_dbm(self):
+    def im2_output(self):
+        """Differential IF output at f2 - f1 for two tones of unit EMF at LO + 10 MHz and LO + 20 MHz."""
+        return sum(self.im2_parts())
+
+    def iip2_dbm(self, product=None):
         """Input second-order intercept as available power of the RF source, dBm."""
-        return intercept_dbm(abs(self._tone(F_IF)["output"]), abs(self.im2_output()), self.source_resistance)
+        product = self.im2_output() if product is None else product
+        return intercept_dbm(abs(self._tone(F_IF)["output"]), abs(product), self.source_resistance)
+
+    def iip2_parts_dbm(self):
+        """The intercepts of the ring's own product and of the TIA's alone, dBm."""
+        ring, own = self.im2_parts()
+        return self.iip2_dbm(ring), self.iip2_dbm(own)
 
     def table(self):
         return {"gain_db": self.gain_db(), "dc_offset_mv": self.dc_offset() * 1e3, "lo_leakage_db": self.lo_leakage_db(),
-                "iip2_dbm": self.iip2_dbm(), "phase_error_deg": self.drive.phase_error_deg,
+                "iip2_dbm": self.iip2_dbm(), "iip2_ring_dbm": self.iip2_parts_dbm()[0],
+                "iip2_tia_dbm": self.iip2_parts_dbm()[1], "phase_error_deg": self.drive.phase_error_deg,
                 "amplitude_error_db": self.drive.amplitude_error_db,
                 **{f"ron_{name.replace('-', '_')}": switch.ron for name, switch in self.switches.items()},
                 **{f"vth_{name.replace('-', '_')}": switch.vth for name, switch in self.switches.items()}}
@@ -548,6 +552,20 @@ def read_tia_second_order(folder, records=("tia_two_plus.txt", "tia_two_minus.tx
     return complex(product / (tone * np.conj(fundamental)))
 
 
+def read_tia_offset(folder, record="tia_two_plus.txt", start=TWO_TONE_START):
+    """Differential DC level of the TIA's output over one IF period from start, V."""
+    data = _record(folder, record)
+    time = data["time"]
+    stop = start + 1 / F_IF
+    if time[-1] < stop:
+        raise ModelError(f"{record} ends at {time[-1] * 1e9:.4g} ns, before {stop * 1e9:.4g} ns")
+    try:
+        output = measure.column(data, "outp") - measure.column(data, "outn")
+    except measure.MeasureError as error:
+        raise ModelError(f"{record}: {error}") from None
+    return _mean(time, output, start, stop)
+
+
 def transistor_gain_db(folder, record="core.txt", start=40e-9):
     """Gain of the core's own transient, RF pins at LO plus IF to the IF output, over one whole IF period."""
     data = _record(folder, record)
@@ -616,6 +634,11 @@ def command_bench(args):
     measure.report(result)
 
 
+def command_second_order(args):
+    """The TIA's own product alone, from the two-tone records of model_tia already run."""
+    measure.report({"h2_per_v": abs(read_tia_second_order(args.dir)), "offset_mv": read_tia_offset(args.dir) * 1e3})
+
+
 def command_table(args):
     ring = ring_from_folder(args.dir)
     result = figures(ring)
@@ -634,6 +657,8 @@ def main(argv=None):
     bench.set_defaults(run=command_bench)
     table = sub.add_parser("table", help="the model's figures from block benches already run")
     table.set_defaults(run=command_table)
+    second = sub.add_parser("second-order", help="the TIA's own product and output offset from its two-tone records")
+    second.set_defaults(run=command_second_order)
     args = parser.parse_args(argv)
     try:
         args.run(args)

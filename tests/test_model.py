@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from macdor import model
+from macdor import measure, model
 
 FEEDBACK = 1000.0
 RON = 30.0
@@ -115,9 +115,9 @@ def test_one_switch_body_effect_gives_its_known_second_order_output():
 
 def test_intercept_in_dbm():
     # 1 V of EMF from 100 ohm is 1.25 mW available
-    assert model.intercept_dbm(1.0, 1.0, 100.0) == pytest.approx(0.9691, abs=1e-4)
-    assert model.intercept_dbm(2.0, 1.0, 100.0) == pytest.approx(0.9691 + 6.0206, abs=1e-4)
-    assert model.intercept_dbm(1.0, 0.0, 100.0) == math.inf
+    assert measure.intercept_dbm(1.0, 1.0, 100.0) == pytest.approx(0.9691, abs=1e-4)
+    assert measure.intercept_dbm(2.0, 1.0, 100.0) == pytest.approx(0.9691 + 6.0206, abs=1e-4)
+    assert measure.intercept_dbm(1.0, 0.0, 100.0) == math.inf
 
 
 def rotating_amplifier(h2=0j):
@@ -155,6 +155,22 @@ def test_tia_second_order_adds_to_the_ring_product():
     doubled = ideal_ring(amplifier=rotating_amplifier(-h2), switches=switches).im2_output()
     assert abs(cancelled) < 1e-3 * abs(body)
     assert doubled == pytest.approx(2 * body, rel=1e-4)
+
+
+def test_ring_and_tia_parts_each_give_their_own_intercept():
+    # A body term in one switch and an h2 whose product is ten times smaller or larger: the parts differ
+    # by 20 dB, and the larger product sets the total within 1 dB, whichever part it is
+    switches = {name: model.ideal_switch(RON, 0.0) for name in model.RING}
+    plain = switches["rfp-ifqp"]
+    switches["rfp-ifqp"] = model.Switch(plain.vgs, plain.conductance, 0.02 * (plain.conductance > 0), plain.v_on)
+    body = ideal_ring(amplifier=rotating_amplifier(), switches=switches).im2_output()
+    unit = ideal_output(model.F_TONE) * np.conj(ideal_output(model.F_IF))
+    for scale, ring_larger in ((0.1, True), (10.0, False)):
+        ring = ideal_ring(amplifier=rotating_amplifier(1j * scale * body / unit), switches=switches)
+        ring_part, own_part = ring.iip2_parts_dbm()
+        assert ring_part - own_part == pytest.approx(-20.0 if ring_larger else 20.0, abs=0.01)
+        assert abs(ring.iip2_dbm() - min(ring_part, own_part)) < 1.0
+        assert ring.im2_output() == pytest.approx(sum(ring.im2_parts()), rel=1e-12)
 
 
 def test_zero_tia_second_order_leaves_the_ring_product():
@@ -295,6 +311,37 @@ def test_tia_second_order_from_the_records_in_both_orders(tmp_path):
     swapped = model.read_tia_second_order(tmp_path, records=("tia_two_minus.txt", "tia_two_plus.txt"))
     assert swapped == pytest.approx(H2, rel=1e-4)
     assert model.ring_from_folder(tmp_path).amplifier.second_order == pytest.approx(H2, rel=1e-4)
+
+
+def test_tia_offset_from_the_records(tmp_path):
+    write_two_tone(tmp_path)
+    assert model.read_tia_offset(tmp_path) == pytest.approx(0.0, abs=1e-9)
+    for name in ("tia_two_plus.txt", "tia_two_minus.txt"):
+        path = tmp_path / name
+        rows = [line.split() for line in path.read_text().splitlines()]
+        rows[1:] = [[t, a, b, f"{float(p) + 0.0125:.12g}", f"{float(n) - 0.0125:.12g}"] for t, a, b, p, n in rows[1:]]
+        path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    assert model.read_tia_offset(tmp_path) == pytest.approx(0.025, rel=1e-6)
+
+
+def test_tia_offset_cut_short_fails(tmp_path):
+    write_two_tone(tmp_path)
+    path = tmp_path / "tia_two_plus.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:1500]) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_tia_offset(tmp_path)
+
+
+def test_second_order_command_prints_h2_and_offset(tmp_path, capsys):
+    write_two_tone(tmp_path)
+    assert model.main(["--dir", str(tmp_path), "second-order"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["h2_per_v"]) == pytest.approx(abs(H2), rel=1e-4)
+    assert float(printed["offset_mv"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_second_order_command_without_records_fails(tmp_path):
+    assert model.main(["--dir", str(tmp_path), "second-order"]) == 2
 
 
 def test_tia_records_without_a_product_give_zero(tmp_path):
