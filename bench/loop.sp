@@ -25,7 +25,7 @@ xquad rfp rfn lop lon ifqp ifqn 0 quad
 * The output probe sits between the OTA outputs and the feedback network, with the CMFB sense pins on
 * the network's side, so it breaks the differential loop and the output common-mode loop. The input probe
 * sits between the input loop's injector pins and the IF nodes
-xota ifqp ifqn otap otan outp outn injp injn vcm ibias en rstn vdda 0 ota
+xota vgp vgn otap otan outp outn injp injn vcm ibias en rstn vdda 0 ota
 vprobep otap outp dc 0 ac 0
 vproben otan outn dc 0 ac 0
 iprobep 0 otap dc 0 ac 0
@@ -34,7 +34,7 @@ vinjp injp ifqp dc 0 ac 0
 vinjn injn ifqn dc 0 ac 0
 iinjp 0 injp dc 0 ac 0
 iinjn 0 injn dc 0 ac 0
-xnet ifqp ifqn outp outn rstn vdda 0 tia_feedback
+xnet ifqp ifqn vgp vgn outp outn rstn vdda 0 tia_feedback
 
 * LOAD
 clp outp 0 0.5p
@@ -82,7 +82,7 @@ print pm_dm_deg
 
 * OPEN-LOOP GAIN
 * Taken inside the loop, so the OTA carries the feedback network as its load. GBW is |A| times 10 MHz
-let aol_db = db((ac1.v(otap)-ac1.v(otan))/(ac1.v(ifqp)-ac1.v(ifqn)))
+let aol_db = db((ac1.v(otap)-ac1.v(otan))/(ac1.v(vgp)-ac1.v(vgn)))
 meas ac aol_low_db find aol_db at=10k
 meas ac aol_10meg_db find aol_db at=10meg
 let dc_gain_db = aol_low_db

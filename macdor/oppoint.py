@@ -55,7 +55,8 @@ ROLES = {
         ("bias",             "bias",         "*",     "*",                      "ibias",           "*"),
     ],
     "tia_feedback": [
-        ("feedback_resistor", "feedback",    "resistor",  "-",                      "outp outn",       "inp inn"),
+        ("feedback_resistor", "feedback",    "resistor",  "-",                      "outp outn",       "vgp vgn"),
+        ("input_resistor",   "feedback",     "resistor",  "-",                      "inp inn",         "vgp vgn"),
     ],
     "quad": [
         ("ring",             "ring",         "*",  "*",                      "*",               "*"),

@@ -42,7 +42,7 @@ def test_the_netlist_resolves_ports_and_inner_nets():
     devices, instances = deck()
     by_path = {device.path: device for device in devices}
     assert ("xota", "ota") in instances
-    assert by_path["xota.x5"].nodes == ["xota.stagep", "ifqp", "xota.tail", "xota.tail"]
+    assert by_path["xota.x5"].nodes == ["xota.stagep", "vgp", "xota.tail", "xota.tail"]
     assert by_path["xota.x1"].nodes[0] == "0"
     assert by_path["xnet.xrf1"].kind == "resistor"
 
@@ -60,6 +60,16 @@ def test_roles_follow_the_terminals():
     # The power-down switch shares its channel with a sink but is gated from EN through an inverter
     assert roles["xota.x13"] == ("enable_logic", "other")
     assert roles["xota.x12"] == ("enable_logic", "other")
+
+
+def test_feedback_and_input_resistors_fall_in_the_feedback_group():
+    devices, instances = deck()
+    _, members = oppoint.cell_devices(devices, instances, "tia_feedback")
+    roles = oppoint.assign_roles(members, oppoint.ROLES["tia_feedback"])
+    assert roles["xnet.xrf1"] == ("feedback_resistor", "feedback")
+    assert roles["xnet.xrf2"] == ("feedback_resistor", "feedback")
+    assert roles["xnet.xrser1"] == ("input_resistor", "feedback")
+    assert roles["xnet.xrser2"] == ("input_resistor", "feedback")
 
 
 def test_an_input_loop_falls_in_its_own_group():

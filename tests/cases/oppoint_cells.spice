@@ -23,11 +23,13 @@ Cw0 OUTP VSS 1f
 Rfloat0 net_a 0 1e15
 .ends ota
 
-.subckt tia_feedback INP INN OUTP OUTN VDDA VSS
-xrf1 OUTP INN VSS rppd w=2u l=11u b=0
-xrf2 OUTN INP VSS rppd w=2u l=11u b=0
-xcf1 OUTP INN cap_cmim w=10u l=10u
-xtg1 OUTP reset INN VSS sg13_lv_nmos w=10u l=0.13u ng=2
+.subckt tia_feedback INP INN VGP VGN OUTP OUTN VDDA VSS
+xrser1 INP VGP VSS rppd w=10u l=8u b=0
+xrser2 INN VGN VSS rppd w=10u l=8u b=0
+xrf1 OUTP VGN VSS rppd w=2u l=16u b=0
+xrf2 OUTN VGP VSS rppd w=2u l=16u b=0
+xcf1 OUTP VGN cap_cmim w=8.3u l=8.3u
+xtg1 OUTP reset VGN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 .ends tia_feedback
 
 .subckt quad RFP RFN LOP IFQP VSS
