@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := quad trim_bank ota
 
-.PHONY: all deps build layout extract typ wake trim-sweep model crossings seeds seeds-iip2 iip2-check test signoff datasheet clean
+.PHONY: all deps build layout extract typ wake trim-sweep model crossings seeds seeds-iip2 iip2-check tia-groups test signoff datasheet clean
 
 all: build
 
@@ -73,6 +73,11 @@ iip2-check: deps build
 	bash scripts/runs.sh bench/iip2_check.toml build/runs/iip2_check.log tt iip2_check
 	-bash scripts/runs.sh bench/iip2_check.toml build/runs/iip2_check_seeds.log tt iip2_check --samples 10
 	$(PYTHON) scripts/iip2_seeds.py $(IIP2_CHECK_RUN) doc/iip2_check.csv --log post.log --target iip2-check
+
+# The TIA's own product at ss over ten seeds, with every device's mismatch and with one device group's at a
+# time. Each group's netlists and deck are edited copies under build/tia_groups.
+tia-groups: deps build
+	$(PYTHON) scripts/tia_groups.py --corner ss --samples 10 --out doc/tia_groups.csv
 
 # TESTS
 test: deps build

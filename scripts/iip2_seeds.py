@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from macdor import measure  # noqa: E402
 
 
-def collect(folder, corner="tt", log="command.log"):
-    """Seed to iip2_dbm, and the seeds whose run left no figure in its log."""
+def collect(folder, corner="tt", log="command.log", name="iip2_dbm"):
+    """Seed to the named figure, and the seeds whose run left no figure in its log."""
     folder = Path(folder)
     samples = {}
     for path in folder.glob(f"{corner}_sample_*"):
@@ -24,7 +24,7 @@ def collect(folder, corner="tt", log="command.log"):
     values, failed = {}, []
     for seed, path in sorted(samples.items()):
         try:
-            values[seed] = measure.logged_value((path / log).read_text(errors="replace"), "iip2_dbm")
+            values[seed] = measure.logged_value((path / log).read_text(errors="replace"), name)
         except (OSError, measure.MeasureError):
             failed.append(seed)
     return values, failed
