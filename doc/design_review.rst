@@ -346,3 +346,91 @@ Review of the plan's second revision
      - Caps restated from the measured run; the pair lands only with a
        measured two-core run that fits.
      - README cost table from the sign-off log; the pair: not yet run
+
+Review of the redesigned amplifier
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E5
+     - IIP2 was 37.0, 30.4 and 32.1 dBm at the worst of ten seeds at tt, ss
+       and ff, set by the TIA's own second-order product under mismatch.
+     - blocks iip2
+     - The group diagnostic and deterministic runs traced the product to
+       the OTA's DC offsets: they drive current through the ring, that
+       current unbalances the output drivers, and the drivers' curvature
+       turns the tones into a differential product. 215 ohm input resistors
+       ahead of the virtual ground cut the offset current and the output
+       swing for a given gain, and the worst seed is now 53.0, 48.5 and
+       49.2 dBm. The OTA is unchanged, so it was not drawn again.
+     - row iip2 at every corner over ten seeds, with the ring's and the
+       TIA's parts printed; make tia-groups (doc/tia_groups.csv); make
+       iip2-check; make seeds-iip2 (doc/model.rst)
+   * - E6
+     - The README's tables and the datasheet gave the figures of an older
+       commit.
+     - costs trust in the documents
+     - Both regenerated from the sign-off run of the final commit, each
+       figure naming it.
+     - make datasheet; README
+   * - E7
+     - macdor/measure.py imported intercept_dbm from macdor/model.py, which
+       imports measure.
+     - cosmetic
+     - The intercept lives in measure.py, which imports nothing from the
+       model.
+     - the import graph; tests/test_model.py
+
+Review of the plan's third revision
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - An AC-coupled push-pull output would step the loop gain across its
+       corner and leave a slow tail through the wake bench's 1 % band.
+     - blocks the wake row
+     - No coupled node was added: the output stage is unchanged.
+     - rows wake, wake_valid_at_ready and bias_settle at every corner
+   * - G2
+     - Degenerating the injectors lifts icm_x toward triode, and longer
+       injectors or sinks cost the common-mode margins.
+     - blocks the common-mode margins
+     - Not needed. Degenerated first-stage sinks were tried and failed in
+       a similar way, since the drop scales with a bias current that moves
+       2.6 times over the corners (doc/failures.rst).
+     - loop bench at every corner; make crossings
+   * - G3
+     - The model adds the ring's and the TIA's products as phasors, so the
+       budget must add them in phase.
+     - costs the row's margin
+     - model_iip2 prints iip2_ring_dbm and iip2_tia_dbm beside the total.
+       The TIA's part is at least 57.9, 47.3 and 52.8 dBm at tt, ss and ff,
+       against 44 needed; it misses the 51 dBm aim at ss.
+     - model_iip2 at every corner
+   * - G4
+     - The wake bench's 50 mV floor limits how much gain can be traded.
+     - costs a lever
+     - The input resistors cost about 10 dB of conversion gain. The wake
+       bench's final output is 62 mV at ss, and the gain row keeps 6.6 dB.
+     - wake final_mv at every corner; row gain
+   * - G5
+     - A 30-minute CI run on two cores could not hold with today's
+       simulation time.
+     - procedural
+     - The two-core run is measured and quoted in the README.
+     - README cost table

@@ -228,3 +228,39 @@ the schematic and in hand runs of the OTA in its loop.
   output common-mode loop with no phase margin. With the sinks twice as long
   it reached 9.2 nV/rtHz at a 31 degree margin. Neither was adopted
   (doc/tia.rst).
+
+The TIA's own second-order product
+----------------------------------
+
+These were met while the TIA's own product was traced and cut, in the TIA's
+two-tone deck at ss (the transient part of model_tia, schematic OTA) unless
+another bench is named.
+
+- First-stage sinks degenerated with rppd (about 650 ohm) cut the sinks'
+  share of H2 from 5.8e-4 to 2.1e-4 /V rms at ss, but the degenerated CMFB
+  diode slowed the CMFB gate node and left the output common-mode loop at
+  43 degrees. Worse, the drop scales with the bias current, which moves 2.6
+  times over the corners, so the sinks came within -9 mV of triode at tt and
+  the loop bench found no operating point at ff. Not adopted.
+- Splitting one common injector sink to the two inputs through matched
+  cascodes would remove the injectors' mismatch, but at an input level of
+  0.28 V the sink and the cascode together need about 0.26 V of Vds, and the
+  cascode sat -113 mV from triode at tt. Not adopted.
+- Wider or longer output drivers (at the same W/L), meant to move them
+  deeper into weak inversion, raised the product at every corner. The
+  product at ff comes from the drivers' dependence on Vds near the edge of
+  saturation: with their drains held at a fixed voltage and their current
+  copied to the outputs, H2 for a 1 % sink step fell elevenfold at ff.
+- 1.4 times the output stage's current halved the product before the input
+  resistors but did nothing after them, and at ff it raised it, so the
+  output stage keeps its current.
+- The input loop's sense pair responds to the square of the differential
+  voltage at its gates, so it makes a common-mode product at the inputs
+  (1.3 uV for 0.5 mV of differential tone). Feeding it from a resistive
+  midpoint of the inputs removed that product and met tia_dm_to_cm on the
+  schematic, but it lowered the TIA's part at ff by about 5 dB, and it needs
+  the drawn OTA changed, so it was not adopted (doc/model.rst).
+- The first input resistors (100 ohm with Rf 3.1 kohm) kept the gain but cut
+  the product threefold at ss and 1.5 times at ff. At the same gain a larger
+  input resistor and a lower Rf did better at every corner, and 200 ohm with
+  Rf 2.1 kohm was kept, about 10 dB of conversion gain below the former TIA.

@@ -97,8 +97,8 @@ same draw as the quad that loads the balun; each figure is one sample of the
 same statistics. The two-tone transients run in the same deck as the AC grids,
 so H2 and Z come from one draw of the TIA.
 
-The term was checked on the schematic OTA at tt (``signoff sim`` with
-``--schematic``). H2 is 2e-6 /V without mismatch and 7e-5 to 1.2e-3 /V, with
+The term was first checked on the amplifier before the input resistors, on
+the schematic OTA at tt (``signoff sim`` with ``--schematic``). H2 is 2e-6 /V without mismatch and 7e-5 to 1.2e-3 /V, with
 no preferred phase, over the ten seeds of model_iip2, whose worst seed falls
 from 52.8 dBm without the term to 39.3 dBm with it. Without mismatch the model
 gives 94.8 dBm (110.4 dBm without the term), while the two-tone transient of
@@ -184,8 +184,199 @@ fails.
 IIP2
 ----
 
-IIP2 misses its row. The 300 seeds of model_iip2 at tt (``make seeds-iip2``,
-doc/iip2_seeds.csv) give a median of 35.9 dBm, a tenth percentile of
+IIP2 meets its row at every corner. In the sign-off run of commit fb16c8f
+(``signoff run signoff/macdor.toml``, extracted OTA and quad) the worst of
+the ten seeds is 53.0, 48.5 and 49.2 dBm at tt, ss and ff, against 40 dBm.
+model_iip2 prints the ring's part and the TIA's part beside the total, each
+as the intercept that part alone would give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - total, worst of 10
+     - ring's part, worst of 10
+     - TIA's part, worst of 10
+     - total, median
+   * - tt
+     - 53.0 dBm (seed 6)
+     - 54.7 dBm
+     - 57.9 dBm
+     - 59.6 dBm
+   * - ss
+     - 48.5 dBm (seed 5)
+     - 50.6 dBm
+     - 47.3 dBm
+     - 57.2 dBm
+   * - ff
+     - 49.2 dBm (seed 6)
+     - 58.5 dBm
+     - 52.8 dBm
+     - 60.5 dBm
+
+The TIA's part meets the 44 dBm that the row needs beside the ring's part at
+every corner, and misses the 51 dBm aim at ss. The stretch row (50 dBm) is
+met at tt only. The 300 seeds of model_iip2 at tt (``make seeds-iip2``,
+doc/iip2_seeds.csv) give a median of 62.5 dBm, a tenth percentile of
+55.8 dBm and a worst of 49.8 dBm (seed 92), so every seed meets the row, and
+the worst of ten, over the 30 groups of ten, lies between 49.8 and 59.0 dBm.
+
+The core's two-tone transient (``make iip2-check``, bench/iip2_check.sp,
+tones of 8.9 mV EMF at LO + 10 and LO + 20 MHz, extracted OTA and quad) gives
+47.4 dBm at tt without mismatch, and 44.6 to 48.4 dBm over ten seeds at tt
+(median 47.5 dBm, doc/iip2_check.csv). The transistors therefore meet the
+row at tt too, but they sit 6 to 12 dB under the model: the floor without
+mismatch, which the model does not describe and which comes from the ring
+and its drive (Inputs, above), fell from 53.9 to
+47.4 dBm with the input resistors, which let the ring's IF nodes swing more.
+The transient was run at tt only, and the floor is an open item against the
+stretch row.
+
+The input resistors
+~~~~~~~~~~~~~~~~~~~
+
+The TIA's own product came from the OTA's DC offsets. An offset drives a DC
+current through the ring's low resistance, the two output drivers then carry
+different currents, and their curvature turns the two IF tones into a
+differential 10 MHz product that the loop hardly suppresses. Three runs of
+the TIA's two-tone deck at ss show it without mismatch:
+
+- a DC differential current into the inputs that leaves 34 mV of output
+  offset gives H2 of 3.2e-3 /V, against 4.5e-6 /V without it, and 1.4 times
+  the output stage's current halves it;
+- with a first trial of 100 ohm input resistors, a 1 % wider first-stage
+  sink gives 4.3e-4 /V, the same with the CMFB's loop gain four times
+  higher, and 1.8e-4 /V with the output drivers replaced by a linear
+  transconductance;
+- at ff the same sink step, on a trial OTA with 0.25 pF Miller capacitors,
+  gives 1.4e-3 /V, and 1.3e-4 /V when the drivers' drains are held at a
+  fixed voltage and their current copied to the outputs, so at ff the
+  drivers' dependence on Vds near the edge of saturation sets it.
+
+A resistor Rin between each IF node and the virtual ground raises the
+resistance that the offsets see, and for a given gain it lowers the output
+swing, since Rf falls with it. Cif and the input loop's injectors stay on the
+IF nodes, so the ring still sees a low common-mode impedance. Over ten seeds
+of the TIA deck (schematic OTA, H2 worst of 10, and the gain to the output
+for the deck's ring current):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rin, Rf (rppd)
+     - ss
+     - tt
+     - ff
+     - gain against the former TIA
+   * - none, 2u/11u (the former TIA)
+     - 2.4e-3 /V
+     - 1.3e-3 /V
+     - 2.6e-3 /V
+     - 0 dB
+   * - 10u/4u, 2u/24u
+     - 6.2e-4 /V
+     - 3.8e-4 /V
+     - 1.7e-3 /V
+     - -0.7 dB
+   * - 10u/8u, 2u/16u (adopted)
+     - 3.3e-4 /V
+     - 1.4e-4 /V
+     - 4.8e-4 /V
+     - -7.5 dB
+
+Since the input-referred product goes as H2 times the gain, the adopted
+pair gains 22 dB at ff over the former TIA and 25 dB at ss. A Miller
+capacitor of 0.25 pF in place of 0.40 pF helped at ss but not at ff, where
+the worst corner is, so the OTA was left as drawn.
+
+The diagnostic ``make tia-groups`` (scripts/tia_groups.py) runs the TIA deck
+at ss over ten seeds with every device's mismatch, with none, and with one
+device group's at a time, each from netlists under build/tia_groups with
+mm_ok=0 on the other devices, and writes doc/tia_groups.csv. The kit draws
+no number for a device with mm_ok=0, so the groups' draws differ from the
+full run, and the groups are compared by rms. Before the input resistors
+(run at commit 7034f59 with the injectors as one group) and with them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - H2 rms before
+     - H2 rms now
+   * - every device
+     - 1.25e-3 /V
+     - 2.3e-4 /V
+   * - injector sinks
+     - 1.17e-3 /V (with the sources)
+     - 1.4e-4 /V
+   * - first-stage sinks
+     - 5.8e-4 /V
+     - 2.7e-4 /V
+   * - input pair and tail
+     - 4.9e-4 /V
+     - 4.9e-5 /V
+   * - output drivers, loads and compensation
+     - 2.3e-4 /V
+     - 6.9e-5 /V
+   * - CMFB and level integrator
+     - 1.7e-4 /V
+     - 6.6e-5 /V
+   * - pull-ups
+     - 1.1e-4 /V
+     - 5.2e-5 /V
+   * - Rf, Rin, Cf and Cif
+     - 9.1e-5 /V
+     - 1.8e-5 /V
+   * - no mismatch
+     - 4.6e-6 /V
+     - 1.6e-6 /V
+
+The first-stage sinks now lead. As far as the deterministic runs show, their
+mismatch acts mostly through the input pair: the pair carries the sinks'
+current difference, so it works off its symmetry point, and the differential
+tone left at its gates meets its third-order curvature there. Smaller Miller
+capacitors, which leave less tone at the gates, cut the sink step's product
+1.8 times at ss.
+
+The differential-to-common-mode conversion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tia_dm_to_cm misses its 2 ohm at ss, seed 6, with 4.16 ohm (28 of the 30
+seeds meet it), while IIP2 there is 48.5 dBm. Three attempts, each model_iip2
+over the ten seeds at ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tia_dm_to_cm, worst of 10 at ss
+   * - 1
+     - Rin of four times the area (20u/16u)
+     - 4.17 ohm
+   * - 2
+     - Rf without mismatch (mm_ok=0), to rule it out
+     - 4.26 ohm
+   * - 3
+     - the input loop's sense pair fed from a midpoint of two 1u/4u rppd
+       between the OTA's inputs (schematic OTA)
+     - 1.33 ohm, and 0.81 ohm at ff
+
+The input loop senses the two inputs with a pair of weak-inversion devices
+whose drains are joined. A mismatch between them turns the differential
+voltage left at the virtual ground into a common-mode error, which the loop
+then puts on the IF nodes, and the pair's exponential law also squares that
+voltage into a common-mode product. Attempt 3 removes both, and gave 51.4 and
+49.9 dBm at ss and ff on the schematic OTA. It was not adopted: it needs the
+drawn OTA changed and drawn again, which was not done here, and the TIA deck
+gave a TIA's part about 5 dB lower at ff with it. The row stays in
+signoff/pending.
+
+Earlier designs
+~~~~~~~~~~~~~~~
+
+The first complete sign-off missed the row. The 300 seeds of model_iip2 at tt (``make seeds-iip2``
+on that design) gave a median of 35.9 dBm, a tenth percentile of
 28.1 dBm and a worst of 21.6 dBm, and 32 % of the seeds reach 40 dBm. The
 worst of ten seeds, taken over the 30 groups of ten, lies between 21.6 and
 31.3 dBm. In CI the worst of the ten seeds is 23.3, 23.8 and 24.2 dBm at tt,
@@ -268,7 +459,7 @@ level, is a redesign of the drawn OTA and the bias block, and it stays open
 in signoff/pending with the figures above.
 
 Attempts on the redesigned amplifier
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the input common-mode loop, the output level integrator and VGB raised
 by about 0.14 V, model_iip2 before the TIA's own product was added gave
@@ -299,6 +490,5 @@ On the schematic at tt, an ideal Rf (38.9 dBm), the reset switches removed
 left the worst seed where it was, and with the input loop disconnected it
 fell to 29.5 dBm. The product does not shrink with loop gain and grows as
 Rf falls, so it seems to come from the input side of the OTA, but its device
-is not found. The last ``make signoff`` run gave a worst of 30.4 dBm at ss,
-seed 6, and the row stays open. These figures have not been checked against
-make iip2-check on the final design.
+is not found. The sign-off run of that design gave a worst of 30.4 dBm at
+ss, seed 6. The input resistors above then met the row.

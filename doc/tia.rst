@@ -9,15 +9,18 @@ compares their midpoint with a reference in its own split-tail error
 amplifier, which sets the first-stage sinks. A slow integrator moves that
 reference until the outputs sit at VCM. An input common-mode loop holds the
 IF nodes at VCM with a low common-mode impedance, which keeps the ring's
-channels from following the signal (doc/model.rst, IIP2). Around the OTA,
-rppd resistors Rf and cap_cmim capacitors Cf close the loop, each IF node has
-3 pF of Cif to VSS, and transmission gates short Cf and the outputs while
-if_rst_n is low. Every current is a ratio of the bias block's 10 uA unit (at
+channels from following the signal (doc/model.rst, IIP2). Each IF node
+reaches the OTA's virtual ground through a 215 ohm rppd input resistor, rppd
+resistors Rf and cap_cmim capacitors Cf close the loop from the outputs to the
+virtual ground, each IF node has 3 pF of Cif to VSS, and transmission gates
+short Cf and the outputs while if_rst_n is low. Every current is a ratio of the bias block's 10 uA unit (at
 tt), mirrored by pMOS of L = 0.4 um from a two-unit diode.
 
 The OTA has separate pins for the CMFB's sense resistors (SENSEP, SENSEN) and
-for the input loop's injectors (INJP, INJN), which the TIA joins to the
-outputs and the inputs. The loop bench breaks each loop there.
+for the input loop's injectors (INJP, INJN). The TIA joins the sense pins to
+the outputs and the injector pins to the IF nodes, ahead of the input
+resistors, while the input loop's sense pair sits on the OTA's inputs at the
+virtual ground. The loop bench breaks each loop there.
 
 Sizing
 ------
@@ -26,40 +29,35 @@ Values of the kit's devices below are operating points of a single device
 or resistor at each corner, from the kit's models in ngspice. Rs/2 is the
 50 ohm half of the RF source.
 
-**Feedback resistor.** In HOLD, the ring passes the RF source straight to
-the TIA, and the gain from the source voltage to the differential output is
-Rf / (Rs/2 + Ron). When the ring switches, the fundamental of the commutation
-scales this by 2/pi. Rf is rppd 2u/11u, which is 1457 ohm at tt, 1586 ohm at
-ss and 1327 ohm at ff:
+**Input and feedback resistors.** In HOLD, the ring passes the RF source
+straight to the TIA, and the gain from the source voltage to the differential
+output is Rf / (Rs/2 + Ron + Rin), where Rin is the input resistor. When the
+ring switches, the fundamental of the commutation scales this by about 2/pi.
+Rf is rppd 2u/16u (2103, 2290 and 1915 ohm at tt, ss and ff) and Rin rppd
+10u/8u (215, 234 and 196 ohm):
 
-- HOLD at tt: 1457 / (50 + 33.7) = 17.4, which is 24.8 dB.
-- Converting at tt: 2/pi x 17.4 = 11.1, which is 20.9 dB from the source
-  voltage, inside the planned 18 to 22 dB.
-- Converting at ss: 2/pi x 1586 / (50 + 68.2) = 8.5, which is 18.6 dB.
+- HOLD at tt: 2103 / (50 + 33.7 + 215) = 7.04, which is 17.0 dB.
+- HOLD at ss: 2290 / (50 + 68.2 + 234) = 6.50, which is 16.3 dB.
+- The wake bench refuses a final output under 50 mV for its 10 mV input, so
+  HOLD needs at least 14 dB. It gives 15.9 dB at ss, and the wake bench's
+  final output is 62 mV there.
 
-The comment beside Rf in spice/tia.spice gives 1.3 kohm. The kit's rppd
-gives 1457 ohm for that geometry at tt, and the arithmetic here uses that.
+Rin is there for the TIA's own second-order product (doc/model.rst, The
+input resistors). It costs about 10 dB of conversion gain against the
+amplifier without it, and the gain row keeps 6.6 dB of margin at ff.
 
-**Bandwidth.** Cf is cap_cmim 10u x 10u, 0.15 pF by area, so Rf Cf is
-219 ps against Cif (Rs/2 + Ron) of 251 ps at tt. Far above both corners the
-noise gain tends to 1 + Cif/Cf = 21, against 18.4 at low frequency, so the
-feedback factor changes by under 15 % up to the crossover. The noise gain is
-taken as 1 + Rf / (Rs/2 + Ron), and the closed-loop bandwidth as the loaded
-GBW over it. For 40 MHz the OTA needs:
-
-- tt: 1 + 1457 / 83.7 = 18.4, so 736 MHz of GBW.
-- ss: 1 + 1586 / 118.2 = 14.4, so 577 MHz.
-- ff: 1 + 1327 / 75.9 = 18.5, so 739 MHz.
-
-The need is largest at tt and ff, but the OTA's GBW is smallest at ss, where
-the bias current is 6.1 uA against 10.3 uA at tt. A 40 MHz bandwidth costs
-0.26 dB at 10 MHz for a single pole, inside the 0.3 dB target.
+**Bandwidth.** Cf is cap_cmim 8.3u x 8.3u, so Rf Cf stays near the former
+0.23 ns. The noise gain is 1 + Rf / (Rs/2 + Ron + Rin), 8.0 at tt and 7.5 at
+ss, against 18.4 and 14.4 before the input resistors, so the loaded GBW of
+0.71 GHz at ss closes the loop near 100 MHz. Above a few hundred MHz Rin
+isolates Cif from the virtual ground, so the feedback factor rises there
+rather than falling.
 
 **Input pair.** The tail is 40 units, 400 uA at tt. At 200 uA a side the
 400u/0.5u pair has gm = 3.69 mS, a gm/ID of 18.5, with Vsg 0.41 V. The Miller
 capacitor is cap_cmim 16.3u x 16.3u, 0.40 pF at 1.50 fF/um2. Unloaded, the
 GBW would be 3.69 mS / (2 pi x 0.40 pF) = 1.47 GHz. The loop bench measures
-0.92 GHz loaded at tt, 0.63 of that, and we have not broken down the loss by
+0.90 GHz loaded at tt, 0.61 of that, and we have not broken down the loss by
 hand.
 
 **VCM window at ss.** The TIA holds its inputs and outputs at VCM. At ss
@@ -73,9 +71,9 @@ hand.
 
 VCM is held at 0.28 V, inside the window. The lower edge binds at ff, where
 the driver's Vdsat is 0.149 V hot: 0.279 V is needed, and the output common
-mode there is 0.283 V, which leaves 34 mV. This matches the loop bench's
-triode margin at ff (34.1 mV). The crossings of the ranges bring it down to
-11.3 mV, which is an open item.
+mode there is 0.283 V, which leaves 34 mV. The loop bench now finds the input
+loop's reference pair closer to triode than the drivers at ff (20.3 mV), which
+is an open item.
 
 **Supply current.** The OTA holds 40 (tail) + 2 x 2 (pull-ups) + 2 x 50
 (loads) + 2 x 4 (CMFB tails) + 2 (diode) + 11 (input loop's amplifier) +
@@ -122,8 +120,11 @@ crossing near 4 MHz sits a decade under the CMFB loop's. While if_rst_n is
 low, cmfb_ref is held at VCM and the integrator's tail is off, so it starts
 from VCM and never drives current into the VCM divider.
 
-**Noise.** The noise bench's summary at 100 kHz (tt, extracted OTA) gives
-14.2 nV/rtHz, 201 nV2/Hz in all, 89 % of the OTA's part flicker:
+**Noise.** Before the input resistors, the noise bench's summary at 100 kHz
+(tt, extracted OTA) gave 14.2 nV/rtHz, 201 nV2/Hz in all, 89 % of the OTA's
+part flicker. With them it gives 15.4 nV/rtHz, and the input and feedback
+resistors hold 3.7 % of the output noise power (sign-off run of commit
+fb16c8f). The shares before the input resistors were:
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +170,9 @@ degenerated with rppd in place of a longer channel, would be the next step.
 Results
 -------
 
-Figures from the CI sign-off run (``signoff run signoff/macdor.toml``, bench
+Figures from ``signoff run signoff/macdor.toml`` at commit fb16c8f (bench
 loop, and bench macro for the gain), on the extracted OTA and quad with the
-other blocks as schematics. The row's own configuration (``signoff run
-signoff/ota.toml``) has the OTA extracted and the quad as schematic, and its
-differential phase margin is 91.2, 85.9 and 92.2 degrees.
+other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -184,78 +183,60 @@ differential phase margin is 91.2, 85.9 and 92.2 degrees.
      - ss
      - ff
    * - HOLD gain from the source (dB)
-     - 24.8, 22.6, 24.9
-     - 23.60
-     - 21.07
-     - 23.61
+     - 17.0, 16.3
+     - 16.49
+     - 15.88
+     - 16.38
    * - Conversion gain from the RF pins (dB, the gain row)
      -
-     - 23.65
-     - 24.94
-     - 22.69
-   * - Conversion gain from the source voltage (dB)
-     - 20.9, 18.6, 20.9
-     - 18.9
-     - 19.9
-     - 17.9
+     - 17.22
+     - 17.60
+     - 16.65
    * - Loaded GBW (MHz)
-     - at least 736, 577, 739
-     - 923
-     - 715
-     - 1110
+     -
+     - 895
+     - 707
+     - 1082
    * - Closed-loop bandwidth (MHz)
-     - 50.1, 49.6, 60.0
-     - 53.7
-     - 56.6
-     - 70.2
+     - at least 40
+     - 139.8
+     - 111.7
+     - 188.4
    * - DC gain with its feedback load (dB)
      - at least 50
-     - 50.1
-     - 52.4
+     - 49.9
+     - 52.5
      - 47.8
-   * - Phase margin, differential and common mode (deg)
-     - at least 55 and 50
-     - 91.0, 74.4
-     - 85.6, 76.3
-     - 91.9, 72.9
+   * - Phase margin: differential, output and input common mode (deg)
+     - at least 55, 50 and 50
+     - 74.2, 63.1, 56.6
+     - 74.0, 61.4, 53.2
+     - 71.3, 63.2, 59.8
    * - Supply current of the OTA and bias (mA)
-     - 1.66, 0.98, 2.61
-     - 1.70
-     - 0.98
-     - 2.69
+     -
+     - 2.03
+     - 1.17
+     - 3.21
    * - Triode margin with 0.1 V swing (mV)
      - at least 30
-     - 69.7
-     - 80.4
-     - 34.1
+     - 48.9
+     - 84.1
+     - 20.3
 
-The source-referred conversion gain is the IF amplitude over the 8.94 mV
-source voltage of the macro bench. The predicted bandwidth is the measured
-GBW over the noise gain.
-
-Where the arithmetic and the benches disagree:
-
-- The HOLD gain is 1.2 dB under Rf / (Rs/2 + Ron) at tt and 1.5 dB at ss. The
-  OTA's finite loop gain (50 dB over a noise gain of 18.4) accounts for
-  0.5 dB. We have not found the rest.
-- The converting gain from the source voltage is 2.0 dB under 2/pi times the
-  HOLD arithmetic at tt. At ss the bench is 1.3 dB over it. The 2/pi factor
-  assumes square commutation into an ideal virtual ground at every LO
-  harmonic, and neither holds with a sine drive about VGB and 2 pF of Cif.
-  The ring model (doc/model.rst), which takes the measured gate waveforms and
-  the TIA's impedances at every LO harmonic, agrees with the transistors
-  within 0.1 dB at every corner.
-- The supply current is 2 % over the count at tt and 3 % at ff, which the
-  output conductance of the L = 0.4 um mirrors can explain. The OTA's 1.9 mA
-  target is missed at ff (2.69 mA with the bias), because the bias current
-  moves from 6.1 to 16.2 uA over the corners.
+The HOLD gain is 0.5 dB under the arithmetic at tt and 0.4 dB at ss, which
+the OTA's finite loop gain (50 dB over a noise gain of 8) nearly accounts
+for. The ring model (doc/model.rst), which takes the measured gate waveforms
+and the TIA's impedances at every LO harmonic, agrees with the transistors'
+conversion gain within 0.07 dB at every corner. The OTA's 1.9 mA target is
+missed at ff (3.21 mA with the bias and the input loop), because the bias
+current moves from 6.1 to 16.2 uA over the corners.
 
 Under mismatch
 --------------
 
-The rows above run without mismatch. The model's TIA bench over ten seeds at
-tt (model_iip2) shows the input DC level spread from 0.19 to 0.37 V around
-VCM, because the CMFB's loop gain is kept low for its phase margin, and the
-Rf and CMFB sense-resistor mismatch turn the differential signal current into
-an IF-rate common-mode voltage at the inputs. Both set the ring's IIP2, which
-misses its row (doc/model.rst).
+The rows above run without mismatch. Under mismatch the OTA's DC offsets
+drive current through the ring, and the output drivers' curvature turns that
+into the TIA's own second-order product. The input resistors cut it about
+tenfold (doc/model.rst, The input resistors), and over ten seeds at each
+corner the model's TIA part is at least 47.3 dBm. The input level stays
+within 5 mV and the output common mode within 11 mV of VCM.
