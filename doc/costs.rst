@@ -55,6 +55,11 @@ clocks: the sign-off run gave 23.650 dB at tt, and the same deck at reltol
 margin to the 0.1 dB rule is small, so a change of the macro's circuit or
 record window wants this check again.
 
+It was made again after the TIA gained its input resistors, on the circuits
+of commit 8fdf3e9 at tt: the CI run's macro bench gave 17.221 dB, and the
+same deck at reltol 1e-4 (``signoff sim`` on a copy of bench/macro.sp, not
+kept) gave 17.241 dB, 0.020 dB apart, in 12.0 CPU minutes.
+
 The model's own core transient (bench/model_core.sp) takes the macro's
 settings. At tt it gave 23.647 dB, and the same deck at reltol 1e-4 gave
 23.652 dB, in 52 against 56 CPU seconds, since the 4 ps ceiling sets the step
@@ -68,8 +73,10 @@ Budget
 ------
 
 The README gives each bench's CPU time at its slowest corner from one CI run
-on a clean clone, pinned to two cores. That run, with the model benches, the
-sequencer's stock flow and four planted faults, took 27.0 minutes of wall
-time and 48.4 CPU minutes in all, against the first cut's 255 CPU minutes
-and the budget's 175. The macro bench is the largest at 4.0 minutes a run,
+on a clean clone, pinned to two cores. The run of the first drawn core, with
+the model benches, the sequencer's stock flow and four planted faults, took
+27.0 minutes of wall time and 48.4 CPU minutes in all, against the first
+cut's 255 CPU minutes and the budget's 175. The run of commit 8fdf3e9, with
+the input common-mode loop and the TIA's input resistors, took 37.9 minutes
+and 67.9 CPU minutes. The macro bench is the largest at 5.67 minutes a run,
 where the first cut took about 44 a corner.

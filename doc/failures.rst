@@ -233,8 +233,8 @@ The TIA's own second-order product
 ----------------------------------
 
 These were met while the TIA's own product was traced and cut, in the TIA's
-two-tone deck at ss (the transient part of model_tia, schematic OTA) unless
-another bench is named.
+two-tone deck at ss (a copy of the transient part of model_tia, run directly
+in ngspice on the schematic OTA and not kept) unless another bench is named.
 
 - First-stage sinks degenerated with rppd (about 650 ohm) cut the sinks'
   share of H2 from 5.8e-4 to 2.1e-4 /V rms at ss, but the degenerated CMFB

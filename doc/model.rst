@@ -178,13 +178,14 @@ ideal balanced ring converts at exactly 2/pi of Rf/Ron with no DC or
 second-order output; an amplifier of gain 10^12 gives 2/pi within 1e-5; a
 loop gain of 2 at -90 degrees costs 0.969 dB; one switch with a body term h0
 gives Rf h0/16 of IM2 per volt squared; the phase error's share of the DC
-offset reverses with the phase error; and missing or garbled bench data
-fails.
+offset reverses with the phase error; a ring product and a TIA product 20 dB
+apart each give their own intercept, whichever is the larger; and missing or
+garbled bench data fails.
 
 IIP2
 ----
 
-IIP2 meets its row at every corner. In the sign-off run of commit fb16c8f
+IIP2 meets its row at every corner. In the CI run of commit 8fdf3e9
 (``signoff run signoff/macdor.toml``, extracted OTA and quad) the worst of
 the ten seeds is 53.0, 48.5 and 49.2 dBm at tt, ss and ff, against 40 dBm.
 model_iip2 prints the ring's part and the TIA's part beside the total, each
@@ -216,12 +217,13 @@ as the intercept that part alone would give:
 
 The TIA's part meets the 44 dBm that the row needs beside the ring's part at
 every corner, and misses the 51 dBm aim at ss. The stretch row (50 dBm) is
-met at tt only. The 300 seeds of model_iip2 at tt (``make seeds-iip2``,
-doc/iip2_seeds.csv) give a median of 62.5 dBm, a tenth percentile of
+met at tt only. The 300 seeds of model_iip2 at tt (``make seeds-iip2`` on the
+circuits of commit fb16c8f, doc/iip2_seeds.csv) give a median of 62.5 dBm, a tenth percentile of
 55.8 dBm and a worst of 49.8 dBm (seed 92), so every seed meets the row, and
 the worst of ten, over the 30 groups of ten, lies between 49.8 and 59.0 dBm.
 
-The core's two-tone transient (``make iip2-check``, bench/iip2_check.sp,
+The core's two-tone transient (``make iip2-check`` on the same circuits,
+bench/iip2_check.sp,
 tones of 8.9 mV EMF at LO + 10 and LO + 20 MHz, extracted OTA and quad) gives
 47.4 dBm at tt without mismatch, and 44.6 to 48.4 dBm over ten seeds at tt
 (median 47.5 dBm, doc/iip2_check.csv). The transistors therefore meet the
@@ -238,8 +240,11 @@ The input resistors
 The TIA's own product came from the OTA's DC offsets. An offset drives a DC
 current through the ring's low resistance, the two output drivers then carry
 different currents, and their curvature turns the two IF tones into a
-differential 10 MHz product that the loop hardly suppresses. Three runs of
-the TIA's two-tone deck at ss show it without mismatch:
+differential 10 MHz product that the loop hardly suppresses. The runs in
+this subsection, except the group diagnostic, were made with a copy of the
+two-tone part of bench/model_tia.sp run directly in ngspice with the kit's
+corner libraries and fixed seeds, on the schematic OTA. That copy is not kept.
+Three such runs at ss show the mechanism without mismatch:
 
 - a DC differential current into the inputs that leaves 34 mV of output
   offset gives H2 of 3.2e-3 /V, against 4.5e-6 /V without it, and 1.4 times
@@ -295,7 +300,8 @@ device group's at a time, each from netlists under build/tia_groups with
 mm_ok=0 on the other devices, and writes doc/tia_groups.csv. The kit draws
 no number for a device with mm_ok=0, so the groups' draws differ from the
 full run, and the groups are compared by rms. Before the input resistors
-(run at commit 7034f59 with the injectors as one group) and with them:
+(run at commit 7034f59 with the injectors as one group) and with them (on
+the circuits of commit fb16c8f):
 
 .. list-table::
    :header-rows: 1

@@ -123,8 +123,8 @@ from VCM and never drives current into the VCM divider.
 **Noise.** Before the input resistors, the noise bench's summary at 100 kHz
 (tt, extracted OTA) gave 14.2 nV/rtHz, 201 nV2/Hz in all, 89 % of the OTA's
 part flicker. With them it gives 15.4 nV/rtHz, and the input and feedback
-resistors hold 3.7 % of the output noise power (sign-off run of commit
-fb16c8f). The shares before the input resistors were:
+resistors hold 3.7 % of the output noise power (CI run of commit
+8fdf3e9). The shares before the input resistors were:
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ degenerated with rppd in place of a longer channel, would be the next step.
 Results
 -------
 
-Figures from ``signoff run signoff/macdor.toml`` at commit fb16c8f (bench
+Figures from ``signoff run signoff/macdor.toml`` in the CI run of commit 8fdf3e9 (bench
 loop, and bench macro for the gain), on the extracted OTA and quad with the
 other blocks as schematics.
 

@@ -230,23 +230,32 @@ def parse_values(path):
 
 
 def parse_limit(text, where):
-    match = re.fullmatch(r"at (least|most) (\S+)", text)
-    if not match:
-        raise DatasheetError(f"{where}: the limit '{text}' is not 'at least X' or 'at most X'")
-    return ("min" if match.group(1) == "least" else "max"), parse_float(match.group(2), where)
+    """The bounds of a limit, [(sense, value)]: 'at least X', 'at most X', or 'at least X, at most Y'."""
+    match = re.fullmatch(r"at (least|most) (\S+?)(?:, at most (\S+))?", text)
+    if not match or (match.group(3) is not None and match.group(1) != "least"):
+        raise DatasheetError(f"{where}: the limit '{text}' is not 'at least X', 'at most X' or 'at least X, at most Y'")
+    bounds = [("min" if match.group(1) == "least" else "max", parse_float(match.group(2), where))]
+    if match.group(3) is not None:
+        bounds.append(("max", parse_float(match.group(3), where)))
+        if bounds[1][1] < bounds[0][1]:
+            raise DatasheetError(f"{where}: the limit '{text}' has its upper bound under its lower one")
+    return bounds
 
 
 # ROWS
 
-def worst_of(values, sense):
-    """The worst (corner, sample, value): the smallest for a lower limit, the largest for an upper one."""
-    pick = min if sense == "min" else max
-    return pick(values, key=lambda entry: entry[2])
-
-
 def margin(sense, limit, value):
     """Signed distance from the limit, positive where the value meets it."""
     return value - limit if sense == "min" else limit - value
+
+
+def least_margin(bounds, value):
+    return min(margin(sense, limit, value) for sense, limit in bounds)
+
+
+def worst_of(values, bounds):
+    """The worst (corner, sample, value): the one nearest to or furthest past any of the bounds."""
+    return min(values, key=lambda entry: least_margin(bounds, entry[2]))
 
 
 def source(bench, drawn):
@@ -274,14 +283,15 @@ def spec_rows(name, relative, config, table, values):
             raise DatasheetError(f"row {spec['name']} of {relative} is not in the table of {name}")
         line = lines[label].pop(0)
         bench = spec["figure"].split(".")[0]
-        sense, limit = parse_limit(line["Limit"], line["line"])
-        if sense not in spec or spec[sense] != limit:
+        bounds = parse_limit(line["Limit"], line["line"])
+        if sorted(bounds) != sorted((sense, spec[sense]) for sense in ("min", "max") if sense in spec):
             raise DatasheetError(f"{line['line']}: the limit '{line['Limit']}' is not the one {relative} sets")
+        sense, limit = bounds[0]
         status = STATUS.match(line["Status"])
         if not status:
             raise DatasheetError(f"{line['line']}: unknown status '{line['Status']}'")
         row = {"name": spec["name"], "about": spec.get("about", ""), "config": relative, "bench": bench,
-               "sense": sense, "limit": limit, "unit": line["Unit"], "stretch": bool(status.group(2)),
+               "sense": sense, "limit": limit, "bounds": bounds, "unit": line["Unit"], "stretch": bool(status.group(2)),
                "status": status.group(1) + (", stretch" if status.group(2) else ""),
                "source": source(bench, config["drawn"]), "values": values.get(spec["name"], [])}
         if status.group(1) == "not measured":
@@ -291,13 +301,13 @@ def spec_rows(name, relative, config, table, values):
         else:
             if not row["values"]:
                 raise DatasheetError(f"{spec['name']} of {relative} is measured in table.md but has no values")
-            corner, sample, value, _ = worst_of(row["values"], sense)
+            corner, sample, value, _ = worst_of(row["values"], bounds)
             printed = parse_float(line["Worst"], line["line"])
             if abs(printed - value) > 5e-4 * max(abs(value), abs(printed)) + 1e-12:
                 raise DatasheetError(f"{spec['name']}: table.md gives {printed} as the worst, values.csv {value}; "
                                      "they come from different runs")
             row["worst"] = (corner, sample, value)
-            row["margin"] = margin(sense, limit, value)
+            row["margin"] = least_margin(bounds, value)
         rows.append(row)
     left = [row["Row"] for rest in lines.values() for row in rest]
     if left:
@@ -552,7 +562,8 @@ def list_table(header, rows, widths=None):
 
 
 def limit_text(row):
-    return with_unit(f"{'>=' if row['sense'] == 'min' else '<='} {number(row['limit'])}", row["unit"])
+    return with_unit(", ".join(f"{'>=' if sense == 'min' else '<='} {number(limit)}" for sense, limit in row["bounds"]),
+                     row["unit"])
 
 
 def spec_table(configs):

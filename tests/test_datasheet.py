@@ -52,8 +52,28 @@ def test_missed_rows_have_negative_margins():
 @pytest.mark.parametrize("sense, expected", [("min", ("ss", None, 12.5)), ("max", ("tt", None, 31.25))])
 def test_worst_is_found_in_both_orders(sense, expected):
     values = [("tt", None, 31.25, "dB"), ("ss", None, 12.5, "dB"), ("ff", None, 20.0, "dB")]
-    assert datasheet.worst_of(values, sense)[:3] == expected
-    assert datasheet.worst_of(values[::-1], sense)[:3] == expected
+    assert datasheet.worst_of(values, [(sense, 20.0)])[:3] == expected
+    assert datasheet.worst_of(values[::-1], [(sense, 20.0)])[:3] == expected
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([("tt", 1, 4.9, "mV"), ("ff", 5, -11.0, "mV"), ("ss", 2, 6.6, "mV")], ("ff", 5, -11.0)),
+    ([("tt", 1, -4.9, "mV"), ("ff", 5, 11.0, "mV"), ("ss", 2, -6.6, "mV")], ("ff", 5, 11.0)),
+])
+def test_a_two_sided_limit_takes_the_value_nearest_either_bound(values, expected):
+    bounds = datasheet.parse_limit("at least -20, at most 20", "case")
+    assert bounds == [("min", -20.0), ("max", 20.0)]
+    assert datasheet.worst_of(values, bounds)[:3] == expected
+    assert datasheet.worst_of(values[::-1], bounds)[:3] == expected
+    assert datasheet.least_margin(bounds, expected[2]) == pytest.approx(9.0)
+    assert datasheet.least_margin(bounds, 25.0) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("text", ["at most 20, at least -20", "at least 20, at most -20", "between -20 and 20",
+                                  "at least -20, at most"])
+def test_garbled_limits_fail(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_limit(text, "case")
 
 
 def test_worst_corner_does_not_follow_the_file_order(tmp_path):

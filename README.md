@@ -1,13 +1,13 @@
 # MACDOR
 
-MACDOR is a duty-cycled 5.8 GHz direct-conversion downconverter macro for the receiver of a Doppler motion-sensing radar on IHP SG13G2. It wakes from power-down to a settled IF output in under 1 us, so the radar can sleep between chirps. A lumped Marchand balun turns the single-ended LO into two antiphase gate drives for a passive nMOS ring, and a 4-bit MOS-varactor bank on the balun's mid node trims its phase balance, which sets the LO leaking to the ring's IF nodes. The ring commutates the RF current into a two-stage fully differential transimpedance amplifier. A constant-gm reference biases the macro, and a SystemVerilog sequencer brings it up and asserts READY. A Python model of the ring, fed by block benches at the same corner and seed, judges IIP2 and is held to the transistors' conversion gain.
+MACDOR is a duty-cycled 5.8 GHz direct-conversion downconverter macro for the receiver of a Doppler motion-sensing radar on IHP SG13G2. It wakes from power-down to a settled IF output in under 1 us, so the radar can sleep between chirps. A lumped Marchand balun turns the single-ended LO into two antiphase gate drives for a passive nMOS ring, and a 4-bit MOS-varactor bank on the balun's mid node trims its phase balance, which sets the LO leaking to the ring's IF nodes. The ring commutates the RF current through two input resistors into a two-stage fully differential transimpedance amplifier. A constant-gm reference biases the macro, and a SystemVerilog sequencer brings it up and asserts READY. A Python model of the ring, fed by block benches at the same corner and seed, judges IIP2 and is held to the transistors' conversion gain.
 
 ```
  LO ──► balun ──LOP/LON──► quad gates          TRIM[3:0] ──► trim_bank ──► balun mid node LOM
           │ GBP/GBN (gate returns)
           ▼
        lo_bias ◄── VGB, HOLD, bias_en
- RFP/RFN ──► quad ──IFQP/IFQN──► tia (ota + Rf, Cf, Cif, reset) ──► IFP/IFN
+ RFP/RFN ──► quad ──IFQP/IFQN──► tia (ota + Rin, Rf, Cf, Cif, reset) ──► IFP/IFN
                                    ▲ IBIAS, VCM
  PD, CLK ──► macdor_seq ──bias_en, if_rst_n──► bias, lo_bias, tia   ──► READY
 ```
@@ -16,42 +16,47 @@ The sequencer raises bias_en as soon as PD falls, synchronises PD in two stages,
 
 ## Results
 
-The figures below come from the CI run described under Simulation cost (`signoff run` on each configuration, on a clean clone of commit ab96850), at tt (tt, 1.2 V, 27 C), ss (ss, 1.08 V, -40 C, wcs passives) and ff (ff, 1.32 V, 85 C, bcs passives), with the worst value and its corner. The quad, the trim bank and the OTA with its CMFB are simulated from their extracted layouts (capacitance only, parallel fingers merged); the balun, lo_bias, bias, the TIA's passives and the kit buffers are schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its table. The sequencer runs in Icarus through d_cosim, except in the supply bench, which holds its routed netlist from the stock OpenROAD flow as kit cells at transistor level. The trim code is 8, chosen by `make trim-sweep` (doc/trim.rst). doc/datasheet.rst (`make datasheet`) has every row with its margin, and the curves.
+The figures below come from the CI run described under Simulation cost (`signoff run` on each configuration, on a clean clone of commit 8fdf3e9), at tt (tt, 1.2 V, 27 C), ss (ss, 1.08 V, -40 C, wcs passives) and ff (ff, 1.32 V, 85 C, bcs passives), with the worst value and its corner. The quad, the trim bank and the OTA with its CMFB are simulated from their extracted layouts (capacitance only, parallel fingers merged); the balun, lo_bias, bias, the TIA's passives and the kit buffers are schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its table. The sequencer runs in Icarus through d_cosim, except in the supply bench, which holds its routed netlist from the stock OpenROAD flow as kit cells at transistor level. The trim code is 8, chosen by `make trim-sweep` (doc/trim.rst). doc/datasheet.rst (`make datasheet`) has every row with its margin, and the curves.
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
-| whole macro at typical: PD falls, READY rises, RF at LO + 10 MHz converts | >= 10 dB | 23.6 dB | tt only | macro |
-| conversion gain, RF pins to IF pins, RF at LO + 10 MHz | >= 10 dB | 23.6 dB | 22.7 dB (ff) | macro |
+| whole macro at typical: PD falls, READY rises, RF at LO + 10 MHz converts | >= 10 dB | 17.2 dB | tt only | macro |
+| conversion gain, RF pins to IF pins, RF at LO + 10 MHz | >= 10 dB | 17.2 dB | 16.7 dB (ff) | macro |
 | wake-up, PD falling to READY with the IF within 1 % | <= 1 us | 0.470 us | 0.470 us (ss) | wake |
-| power-down current, larger of HOLD low and high | <= 2 uA | 0.008 uA | 0.265 uA (ff) | powerdown |
-| active supply current, LO drive excluded | <= 2.6 mA | 1.71 mA | tt only | supply |
-| LO-to-IF isolation, single-ended, 10 seeds a corner | >= 35 dB | 69.0 dB (worst seed) | 61.7 dB (ff, seed 1) | isolation |
-| phase margin, differential loop | >= 55 deg | 91.0 deg | 85.6 deg (ss) | loop |
-| phase margin, common-mode loop | >= 50 deg | 74.4 deg | 72.9 deg (ff) | loop |
-| bias start-up from power-down, reference within 2 % | <= 0.3 us | 0.039 us | 0.049 us (ss) | startup |
-| IIP2, 10 seeds a corner, model | >= 40 dBm | 23.3 dBm (seed 4) | 23.3 dBm (tt, seed 4), unmet | model_iip2 |
-| model gain less the transistors' gain, magnitude | <= 1 dB | 0.05 dB | 0.10 dB (ss) | model_gain |
+| power-down current, larger of HOLD low and high | <= 2 uA | 0.009 uA | 0.308 uA (ff) | powerdown |
+| active supply current, LO drive excluded | <= 2.6 mA | 2.04 mA | tt only | supply |
+| LO-to-IF isolation, single-ended, 10 seeds a corner | >= 35 dB | 67.0 dB (worst seed) | 60.5 dB (ff, seed 8) | isolation |
+| phase margin, differential loop | >= 55 deg | 74.2 deg | 71.3 deg (ff) | loop |
+| phase margin, common-mode loops (the smaller of output and input) | >= 50 deg | 56.6 deg | 53.2 deg (ss) | loop |
+| bias start-up from power-down, reference within 2 % | <= 0.3 us | 0.040 us | 0.050 us (ss) | startup |
+| IIP2, 10 seeds a corner, model | >= 40 dBm | 53.0 dBm (seed 6) | 48.5 dBm (ss, seed 5) | model_iip2 |
+| model gain less the transistors' gain, magnitude | <= 1 dB | 0.06 dB | 0.06 dB (ss) | model_gain |
 | sequencer bench and reset test failures | 0 | 0 | | seq_bench (Icarus) |
-| sequencer setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 4.19 ns | 4.19 ns (slow) | seq_flow (stock flow) |
-| sequencer hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.10 ns | 0.10 ns (fast) | seq_flow |
+| sequencer setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 4.18 ns | 4.18 ns (slow) | seq_flow (stock flow) |
+| sequencer hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.11 ns | 0.11 ns (fast) | seq_flow |
 | sequencer route and DRC violations | 0 | 0 | | seq_flow |
-| IIP2 (stretch) | >= 50 dBm | 23.3 dBm | 23.3 dBm (tt), unmet | model_iip2 |
-| input-referred noise at 100 kHz (stretch) | <= 5 nV/rtHz | 13.2 | 13.9 (ff) | noise, an estimate from .noise in HOLD |
+| IIP2 (stretch) | >= 50 dBm | 53.0 dBm | 48.5 dBm (ss), unmet | model_iip2 |
+| input-referred noise at 100 kHz (stretch) | <= 5 nV/rtHz | 15.4 | 16.7 (ff), unmet | noise, an estimate from .noise in HOLD |
 
-IIP2 misses its row at every corner (worst of ten seeds 23.3, 23.8 and 24.2 dBm at tt, ss and ff). The TIA turns the differential signal current into an IF-rate common-mode voltage on the ring's channels, through Rf and CMFB sense mismatch, and the ring turns that into a second-order product. Four recorded attempts on the TIA did not reach 40 dBm, and doc/model.rst has them with the analysis, the model's checks against two-tone transients and 300 seeds at tt (median 35.9 dBm, worst 21.6 dBm, `make seeds-iip2`). The row stays open in signoff/pending.
+IIP2 meets its row at every corner. The TIA's own second-order product had set it: the OTA's DC offsets drive current through the ring, the two output drivers then carry different currents, and their curvature turns the tones into a differential product. A 215 ohm input resistor ahead of each side of the virtual ground cuts that current and the output swing for a given gain, at a cost of about 10 dB of conversion gain. model_iip2 prints the ring's part and the TIA's part beside the total (worst of ten 54.7 and 57.9 dBm at tt, 50.6 and 47.3 dBm at ss, 58.5 and 52.8 dBm at ff). The 300 seeds at tt (`make seeds-iip2`) give a median of 62.5 dBm and a worst of 49.8 dBm. The core's two-tone transient in transistors (`make iip2-check`, tt only) gives 47.4 dBm without mismatch and 44.6 dBm at the worst of ten seeds, 6 to 12 dB under the model, because of a floor from the ring and its drive that the model does not describe. doc/model.rst has the analysis, the diagnostic `make tia-groups` and the attempts, and signoff/pending lists the floor and the differential-to-common-mode conversion (4.16 ohm at ss, seed 6, against the project's 2 ohm).
 
 Rows of the project's own configuration, which hold the wake-up budget and the repairs of the design review:
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
-| READY less the IF's last exit from the 1 % band | >= 60 ns | 81.0 ns | 81.0 ns (tt) | wake |
+| READY less the IF's last exit from the 1 % band | >= 60 ns | 120.8 ns | 117.4 ns (ss) | wake |
 | PD falling to READY | <= 0.6 us | 0.470 us | 0.470 us (ss) | wake |
-| bias_en to VCM, VGB and VDDA current within 1 % | <= 140 ns | 100 ns | 128 ns (ss) | wake |
-| VDDA current that HOLD adds | <= 10 uA | 0.001 uA | 0.054 uA (ff) | lobias |
-| VGB shift in HOLD | <= 10 mV | 0.002 mV | 0.105 mV (ff) | lobias |
-| gate return time, GBP and GBN | <= 20 ns | 13.6 ns | 17.7 ns (ss) | lobias |
-| balun phase 100 ns after TRIM 0000, 1111, 0000 | <= 0.1 deg | 0.002 deg | 0.003 deg (ff) | trim_step |
-| active supply current at every corner (stretch, for the datasheet) | <= 2.6 mA | 1.71 mA | 2.70 mA (ff), unmet | supply |
+| bias_en to VCM, VGB and VDDA current within 1 % | <= 125 ns | 72 ns | 97 ns (ss) | wake |
+| VDDA current that HOLD adds | <= 10 uA | 0.001 uA | 0.049 uA (ff) | lobias |
+| VGB shift in HOLD | <= 10 mV | 0.002 mV | 0.118 mV (ff) | lobias |
+| gate return time, GBP and GBN | <= 20 ns | 13.6 ns | 17.6 ns (ss) | lobias |
+| balun phase 100 ns after TRIM 0000, 1111, 0000 | <= 0.1 deg | 0.002 deg | 0.004 deg (ff) | trim_step |
+| peak gate-to-channel voltage of the switches | <= 1.32 V | 1.198 V | 1.246 V (ss) | balun |
+| TIA common-mode input impedance at 10 and 20 MHz, 10 seeds a corner | <= 230 ohm | 160 ohm | 196 ohm (ss, seed 2) | model_iip2 |
+| TIA differential-to-common-mode conversion, 10 seeds a corner | <= 2 ohm | 1.94 ohm | 4.16 ohm (ss, seed 6), unmet | model_iip2 |
+| TIA input level and output common mode less VCM, 10 seeds a corner | within 20 mV | 7.3 mV | 11.0 mV (ff, seed 5) | model_iip2 |
+| phase margin of the output and input common-mode loops | >= 50 deg | 63.1, 56.6 deg | 61.4, 53.2 deg (ss) | loop |
+| active supply current at every corner (stretch, for the datasheet) | <= 2.6 mA | 2.04 mA | 3.22 mA (ff), unmet | supply |
 
 The drawn blocks each pass their own configuration of kind analog (DRC with the kit's KLayout deck, LVS, extraction and one row on the block alone):
 
@@ -59,18 +64,18 @@ The drawn blocks each pass their own configuration of kind analog (DRC with the 
 |---|---|---|---|---|---|
 | quad (signoff/quad.toml) | 514 um2 | Ron <= 35 ohm at tt | 33.7 ohm | | |
 | trim_bank (signoff/trim_bank.toml) | 9555 um2 | smallest code step >= 0.5 LSB | 0.998 | 0.999 | 0.998 |
-| ota (signoff/ota.toml) | 10638 um2 | differential phase margin >= 55 deg | 91.2 deg | 85.9 deg | 92.2 deg |
+| ota (signoff/ota.toml) | 13568 um2 | differential phase margin >= 55 deg | 74.6 deg | 74.2 deg | 72.0 deg |
 
 Four planted faults are caught, each a patch in tests/faults applied to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
 | quad_open_strap | a drain strap left out of the quad's layout | LVS of signoff/quad.toml |
-| lo_bias_feed_polarity | the GBP feed switch gated by the wrong phase of HOLD | hold_current, 42.7 to 188 uA over the corners |
-| tia_reference_net | the TIA's common-mode reference wired to VGB in the core | model_agreement, 5.7 to 11.3 dB over the corners, since the TIA's own bench wires it right |
+| lo_bias_feed_polarity | the GBP feed switch gated by the wrong phase of HOLD | hold_current, 15.7 to 118 uA over the corners |
+| tia_reference_net | the TIA's common-mode reference wired to VGB in the core | model_agreement, 2.2 to 8.0 dB over the corners, since the TIA's own bench wires it right |
 | ready_one_bit | READY decoded from one state bit | sequencer_bench, 24 failures |
 
-The loop bench also prints the OTA's own figures on the extracted OTA: DC gain 50.1 dB at tt and 47.8 dB at ff (target 50 dB), closed-loop bandwidth 53.7 MHz at tt and 56.6 MHz at ss (target 40 MHz at ss), and supply current 1.70 mA at tt and 2.69 mA at ff (target 1.9 mA). The misses at ff, the OTA's triode margin at two crossings (doc/crossings.rst) and the trim range are open items in signoff/pending.
+The loop bench also prints the OTA's own figures on the extracted OTA: DC gain 49.9 dB at tt and 47.8 dB at ff (target 50 dB), closed-loop bandwidth 140 MHz at tt and 112 MHz at ss (target 40 MHz at ss), and supply current of the OTA and bias 2.03 mA at tt and 3.21 mA at ff (target 1.9 mA). The misses at ff and the OTA's triode margin at ff and at two crossings (doc/crossings.rst) are open items in signoff/pending.
 
 ## Simulation cost
 
@@ -78,24 +83,25 @@ CPU minutes of each bench at its slowest corner, and in all, from the run folder
 
 | bench | runs | slowest run, CPU minutes | all runs, CPU minutes | budget a run |
 |---|---|---|---|---|
-| macro | 3 | 4.00 (ss) | 11.8 | 10 |
-| wake | 3 | 0.29 (ff) | 0.79 | 3 |
-| supply | 3 | 2.69 (ss) | 6.31 | 2 |
-| powerdown | 3 | 0.11 (tt) | 0.27 | 1 |
-| loop | 3 | 0.01 (ss) | 0.03 | 1 |
-| startup | 3 | 0.09 (ff) | 0.24 | 1 |
-| noise | 3 | 0.01 (ss) | 0.03 | 1 |
-| lobias (HOLD) | 3 | 0.13 (ff) | 0.35 | 1 |
-| trim_step | 3 | 0.59 (ff) | 1.74 | |
-| isolation | 30 | 0.59 (tt, seed 4) | 12.1 | 1 |
-| model_gain | 3 | 1.02 (ff) | 2.94 | 5 |
-| model_iip2 | 30 | 0.13 (ss, seed 10) | 3.05 | 1 |
+| macro | 3 | 5.67 (ff) | 16.1 | 6 |
+| wake | 3 | 0.46 (ss) | 1.22 | 1 |
+| supply | 3 | 2.26 (ss) | 6.18 | 3 |
+| powerdown | 3 | 0.11 (ff) | 0.31 | 1 |
+| loop | 3 | 0.07 (ss) | 0.15 | 1 |
+| startup | 3 | 0.10 (tt) | 0.27 | 1 |
+| noise | 3 | 0.02 (ss) | 0.05 | 1 |
+| lobias (HOLD) | 3 | 0.10 (tt) | 0.29 | 1 |
+| balun | 3 | 0.11 (ss) | 0.27 | 1 |
+| trim_step | 3 | 1.04 (tt) | 2.99 | 1 |
+| isolation | 30 | 0.77 (ff, seed 10) | 17.2 | 1 |
+| model_gain | 3 | 1.60 (tt) | 4.72 | 2 |
+| model_iip2 | 30 | 0.38 (ss, seed 5) | 7.69 | 0.5 |
 | seq_bench | 1 | under 0.01 | under 0.01 | 0.5 |
-| seq_flow (stock flow, timing at two corners, the kit's DRC) | 1 | 1.50 | 1.50 | 8 |
-| drawn blocks, DRC, LVS, extraction and their rows | 3 configurations | | about 1 | 3 |
-| planted faults (four) | 4 | tia_reference_net 3.2 (three model_gain runs) | 3.5 | 25 in all |
+| seq_flow (stock flow, timing at two corners, the kit's DRC) | 1 | 1.15 | 1.15 | 3 |
+| drawn blocks: DRC, LVS, extraction and their rows (ota's loop 0.30 at ss) | 3 configurations | | about 1.5 | 3 |
+| planted faults (four) | 4 | | about 9 (4.5 minutes of wall time on two cores) | 15 in all |
 
-The whole of CI (install, build with the sequencer's flow, layout and extraction, tests and the four sign-off runs), run by `bash .ci/run` on a clean clone of commit ab96850 with an empty HOME and pinned to two of this machine's 8 cores with taskset, took 27.0 minutes of wall time and 48.4 CPU minutes. Against the budget, the supply bench runs at every corner for the datasheet where one run was planned, and its run at ss (2.69 CPU minutes) is over its 2-minute share since it holds the routed sequencer with its clock tree and buffers. The macro's run at ss took 4.0 minutes of wall time with two runs sharing two cores.
+The whole of CI (install, build with the sequencer's flow, layout and extraction, tests and the four sign-off runs), run by `bash .ci/run` on a clean clone of commit 8fdf3e9 with an empty HOME and pinned to two of this machine's 8 cores with taskset, took 37.9 minutes of wall time and 67.9 CPU minutes, inside CI's 120 minutes but past the 30-minute aim and the 27.0 minutes of the first drawn core. The macro bench's slowest run now takes 5.67 CPU minutes against 4.0 then. The input common-mode loop and the input resistors came in between, and which of them costs more was not measured. The trim_step bench's run at tt (1.04 CPU minutes) is just over its 1-minute share.
 
 ## Set-up and use
 
@@ -121,6 +127,7 @@ Other targets:
 | `make seeds` | 300 seeds of the isolation bench at tt (doc/trim.rst) |
 | `make seeds-iip2` | 300 seeds of model_iip2 at tt, written to doc/iip2_seeds.csv (doc/model.rst) |
 | `make iip2-check` | two-tone IIP2 of the core's transistors at tt, without mismatch and over ten seeds, written to doc/iip2_check.csv |
+| `make tia-groups` | the TIA's own second-order product at ss over ten seeds, with every device's mismatch and with one device group's at a time, written to doc/tia_groups.csv |
 
 ## Pins
 
