@@ -361,7 +361,8 @@ Review of the redesigned amplifier
      - Covered by
    * - E5
      - IIP2 was 37.0, 30.4 and 32.1 dBm at the worst of ten seeds at tt, ss
-       and ff, set by the TIA's own second-order product under mismatch.
+       and ff (model, CI run of 7034f59), set by the TIA's own second-order
+       product under mismatch.
      - blocks iip2
      - The group diagnostic and deterministic runs traced the product to
        the OTA's DC offsets: they drive current through the ring, that
@@ -369,7 +370,8 @@ Review of the redesigned amplifier
        turns the tones into a differential product. 215 ohm input resistors
        ahead of the virtual ground cut the offset current and the output
        swing for a given gain, and the worst seed is now 53.0, 48.5 and
-       49.2 dBm. The OTA is unchanged, so it was not drawn again.
+       49.2 dBm (model from extracted blocks, CI run of 8fdf3e9). The OTA is
+       unchanged, so it was not drawn again.
      - row iip2 at every corner over ten seeds, with the ring's and the
        TIA's parts printed; make tia-groups (doc/tia_groups.csv); make
        iip2-check; make seeds-iip2 (doc/model.rst)
@@ -419,14 +421,16 @@ Review of the plan's third revision
        budget must add them in phase.
      - costs the row's margin
      - model_iip2 prints iip2_ring_dbm and iip2_tia_dbm beside the total.
-       The TIA's part is at least 57.9, 47.3 and 52.8 dBm at tt, ss and ff,
-       against 44 needed; it misses the 51 dBm aim at ss.
+       The TIA's part is at least 57.9, 47.3 and 52.8 dBm at tt, ss and ff
+       (model, CI run of 8fdf3e9), against 44 needed; it misses the 51 dBm
+       aim at ss.
      - model_iip2 at every corner
    * - G4
      - The wake bench's 50 mV floor limits how much gain can be traded.
      - costs a lever
      - The input resistors cost about 10 dB of conversion gain. The wake
-       bench's final output is 62 mV at ss, and the gain row keeps 6.6 dB.
+       bench's final output is 62 mV at ss, and the gain row keeps 6.6 dB
+       (extracted OTA and quad, CI run of 8fdf3e9).
      - wake final_mv at every corner; row gain
    * - G5
      - A 30-minute CI run on two cores could not hold with today's

@@ -40,11 +40,13 @@ Rf is rppd 2u/16u (2103, 2290 and 1915 ohm at tt, ss and ff) and Rin rppd
 - HOLD at ss: 2290 / (50 + 68.2 + 234) = 6.50, which is 16.3 dB.
 - The wake bench refuses a final output under 50 mV for its 10 mV input, so
   HOLD needs at least 14 dB. It gives 15.9 dB at ss, and the wake bench's
-  final output is 62 mV there.
+  final output is 62 mV there (extracted OTA and quad, CI run of 8fdf3e9).
 
 Rin is there for the TIA's own second-order product (doc/model.rst, The
 input resistors). It costs about 10 dB of conversion gain against the
-amplifier without it, and the gain row keeps 6.6 dB of margin at ff.
+amplifier without it (27.9 dB at tt in the CI run of 7034f59, 17.2 dB in the
+CI run of 8fdf3e9, both on the extracted OTA and quad), and the gain row keeps
+6.6 dB of margin at ff.
 
 **Bandwidth.** Cf is cap_cmim 8.3u x 8.3u, so Rf Cf stays near the former
 0.23 ns. The noise gain is 1 + Rf / (Rs/2 + Ron + Rin), 8.0 at tt and 7.5 at
