@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := quad trim_bank ota
 
-.PHONY: all deps build layout extract typ wake trim-sweep model crossings seeds seeds-iip2 iip2-check tia-groups test signoff datasheet clean
+.PHONY: all deps build layout extract typ typ-iq wake trim-sweep iq-trim-sweep model crossings seeds seeds-iip2 iip2-check tia-groups test signoff datasheet clean
 
 all: build
 
@@ -32,12 +32,20 @@ extract: layout
 typ: deps build
 	signoff sim signoff/macdor.toml macro --corner tt
 
+typ-iq: deps build
+	signoff sim signoff/macdor_iq.toml iq_macro --corner tt
+
 wake: deps build
 	signoff sim signoff/macdor.toml wake --corner $(CORNER)
 
 # The code of the largest single-ended isolation at tt without mismatch, written to bench/trim_code.sp
 trim-sweep: deps build
 	$(PYTHON) scripts/trim_sweep.py
+
+# The quadrature pair's IQTRIM code of least IF I/Q phase error at tt without mismatch, written to
+# bench/iq_trim_code.sp; each code's deck and run folder are under build/iq_trim
+iq-trim-sweep: deps build
+	$(PYTHON) scripts/iq_trim_sweep.py
 
 # The ring model at tt from its block benches, against the core's own conversion transient
 MODEL_RUN := build/signoff/macdor.sim.model_gain/spec/model_gain/tt
@@ -64,8 +72,9 @@ seeds-iip2: deps build
 	-bash scripts/runs.sh signoff/macdor.toml build/runs/seeds_iip2.log tt model_iip2 --samples 300
 	$(PYTHON) scripts/iip2_seeds.py build/signoff/macdor.sim.model_iip2/spec/model_iip2 doc/iip2_seeds.csv
 
-# The core's two-tone IIP2 in transistors at tt, once without mismatch and over ten seeds. Both runs share
-# one run folder, so the first run's figures are kept in its log under build/runs.
+# The core's two-tone IIP2 in transistors at tt, once without mismatch and over ten seeds, and the
+# quadrature pair's I and Q channels without mismatch. The single core's two runs share one run folder,
+# so the first run's figures are kept in its log under build/runs.
 # The seeds' status is left to iip2_seeds.py, which fails on any seed that gave no figure.
 IIP2_CHECK_RUN := build/signoff/iip2_check.sim.iip2_check/spec/iip2_check
 
@@ -73,6 +82,7 @@ iip2-check: deps build
 	bash scripts/runs.sh bench/iip2_check.toml build/runs/iip2_check.log tt iip2_check
 	-bash scripts/runs.sh bench/iip2_check.toml build/runs/iip2_check_seeds.log tt iip2_check --samples 10
 	$(PYTHON) scripts/iip2_seeds.py $(IIP2_CHECK_RUN) doc/iip2_check.csv --log post.log --target iip2-check
+	bash scripts/runs.sh bench/iq_runs.toml build/runs/iip2_check_iq.log tt iip2_check_iq
 
 # The TIA's own product at ss over ten seeds, with every device's mismatch and with one device group's at a
 # time. Each group's netlists and deck are edited copies under build/tia_groups.

@@ -100,16 +100,16 @@ def intercept_dbm(fundamental, second, source_resistance):
     return 10 * math.log10(emf ** 2 / (8 * source_resistance) / 1e-3)
 
 
-def two_tone(plus, minus, first_frequency, second_frequency, if_frequency, start, periods=1):
+def two_tone(plus, minus, first_frequency, second_frequency, if_frequency, start, periods=1, outputs=("ifp", "ifn")):
     """Fundamental (V a volt of EMF) and IF-rate second-order product (V a volt squared) from two runs
     whose second tone has opposite signs, over whole IF periods from start."""
     stop = start + periods / if_frequency
-    outputs, firsts, seconds = [], [], []
+    output_pins, outputs, firsts, seconds = outputs, [], [], []
     for record in (plus, minus):
         time = column(record, "time")
         firsts.append(tone(time, column(record, "tone1"), first_frequency, start, stop))
         seconds.append(tone(time, column(record, "tone2"), second_frequency, start, stop))
-        outputs.append(tone(time, column(record, "ifp") - column(record, "ifn"), if_frequency, start, stop))
+        outputs.append(tone(time, column(record, output_pins[0]) - column(record, output_pins[1]), if_frequency, start, stop))
         pins = tone(time, column(record, "rfp") - column(record, "rfn"), first_frequency, start, stop)
         if abs(pins) < RF_FLOOR:
             raise MeasureError(f"no RF at the RF pins: {abs(pins) * 1e6:.3g} uV at {first_frequency:.6g} Hz")
@@ -184,13 +184,13 @@ def wake_windows(record, vddd):
     return windows
 
 
-def wake(record, vdd, vddd, pd_fall, end):
+def wake(record, vdd, vddd, pd_fall, end, pins=("ifp", "ifn")):
     """Wake-up after one fall of PD, in seconds from the fall: ready, settle, wake (the later), final (V).
 
     The final value is the mean of the window's last 0.5 us, and the window must reach 2 us past READY.
     """
     time = column(record, "time")
-    positive, negative = column(record, "ifp"), column(record, "ifn")
+    positive, negative = column(record, pins[0]), column(record, pins[1])
     differential = positive - negative
     ready_at = first_rise(time, column(record, "ready"), vddd / 2, after=pd_fall)
     if ready_at >= end:
@@ -201,7 +201,7 @@ def wake(record, vdd, vddd, pd_fall, end):
     final = float(np.mean(differential[tail]))
     if abs(final) < 50e-3:
         raise MeasureError(f"the final output is {final * 1e3:.2f} mV, under 50 mV (a gain under 5, or a dead output)")
-    for name, pin in (("IFP", positive), ("IFN", negative)):
+    for name, pin in ((pins[0].upper(), positive), (pins[1].upper(), negative)):
         if np.min(pin[tail]) < 0.1 or np.max(pin[tail]) > vdd - 0.1:
             raise MeasureError(f"{name} is within 0.1 V of a rail at the end (from {np.min(pin[tail]):.3f} to {np.max(pin[tail]):.3f} V): clipped")
     inside = time <= end
@@ -290,6 +290,21 @@ def command_wake(args):
             "ready_margin_ns": margin * 1e9, "bias_settle_ns": settle * 1e9})
 
 
+def command_iq_wake(args):
+    record = _record(args.dir, args.record)
+    windows = wake_windows(record, args.vddd)
+    if len(windows) != args.wakes:
+        raise MeasureError(f"PD falls {len(windows)} times in the record, not {args.wakes}")
+    phases = [wake(record, args.vdd, args.vddd, fall, end, pins) for fall, end in windows
+              for pins in (("ifip", "ifin"), ("ifqp", "ifqn"))]
+    worst, margin = worst_wake(phases)
+    settle = max(bias_settle(record, args.vddd, fall, end) for fall, end in windows)
+    report({"wake_us": worst["wake"] * 1e6, "ready_us": max(one["ready"] for one in phases) * 1e6,
+            "settle_us": max(one["settle"] for one in phases) * 1e6,
+            "final_mv": min(abs(one["final"]) for one in phases) * 1e3,
+            "ready_margin_ns": margin * 1e9, "bias_settle_ns": settle * 1e9})
+
+
 def command_startup(args):
     seconds, final = startup(_record(args.dir, args.record), args.enable)
     report({"start_us": seconds * 1e6, "ibias_ua": final * 1e6})
@@ -314,6 +329,27 @@ def command_gain(args):
             "vrf_mv": rf * 1e3, "vif_mv": intermediate * 1e3})
 
 
+def command_iq_gain(args):
+    record = _record(args.dir, args.record)
+    ready_at = first_rise(column(record, "time"), column(record, "ready"), args.vddd / 2)
+    figures = pair_conversion(record, args.rf_frequency, args.if_frequency, ready_at + args.delay)
+    report(figures | {"ready_us": (ready_at - args.pd_fall) * 1e6})
+
+
+def command_iq_conversion(args):
+    record = _record(args.dir, args.record)
+    gates = pair_lo(gate_drives(record, args.lo_frequency, args.periods))
+    outputs = pair_conversion(record, args.rf_frequency, args.if_frequency, args.start)
+    report({"gate_" + name: gates[name] for name in ("iq_phase_deg", "iq_phase_err_deg", "iq_amp_db", "vgate_min_v")}
+           | {"if_" + name if name.startswith("iq_") else name: value for name, value in outputs.items()})
+
+
+def command_iq_lo(args):
+    record = _record(args.dir, args.record)
+    report(pair_lo(gate_drives(record, args.frequency, args.periods)) | pair_levels(record, args.periods, args.frequency)
+           | {"gate_peak_v": gate_stress(record)})
+
+
 def command_isolation(args):
     record = _record(args.dir, args.record)
     time = column(record, "time")
@@ -333,6 +369,94 @@ def balance(positive, negative):
     """Peak amplitudes of two antiphase tones, their phase error from 180 degrees and their amplitude ratio in dB."""
     return {"vlop_v": abs(positive), "vlon_v": abs(negative), "phase_err_deg": math.degrees(np.angle(-positive / negative)),
             "amp_err_db": decibels(abs(positive) / abs(negative))}
+
+
+def quadrature_error(leading, lagging):
+    """Degrees by which one tone leads the other, less 90, wrapped to -180 to 180."""
+    if leading == 0 or lagging == 0:
+        raise MeasureError("a tone of zero amplitude has no phase")
+    return (math.degrees(np.angle(leading / lagging)) - 90 + 180) % 360 - 180
+
+
+def image_rejection_db(gain_ratio, phase_error_deg):
+    """Image rejection of a quadrature pair with the given gain ratio and phase error from 90 degrees."""
+    if not gain_ratio > 0 or not math.isfinite(gain_ratio):
+        raise MeasureError(f"a gain ratio of {gain_ratio:g} has no image rejection")
+    cross = 2 * gain_ratio * math.cos(math.radians(phase_error_deg))
+    wanted, image = 1 + gain_ratio ** 2 + cross, 1 + gain_ratio ** 2 - cross
+    if image <= 0:
+        return math.inf
+    return 10 * math.log10(wanted / image)
+
+
+def gate_drives(record, frequency, periods):
+    """Complex LO tones of the four gates and four ring IF nodes of a quadrature pair over the last whole periods."""
+    time = column(record, "time")
+    stop = time[-1]
+    start = stop - periods / frequency
+    names = ("lopi", "loni", "lopq", "lonq", "ringip", "ringin", "ringqp", "ringqn")
+    return {name: tone(time, column(record, name), frequency, start, stop) for name in names}
+
+
+def pair_lo(tones):
+    """Gate amplitudes, I/Q phase error of the differential gate drives (Q lagging I), their amplitude
+    ratio and the single-ended isolation of each ring."""
+    drive_i, drive_q = tones["lopi"] - tones["loni"], tones["lopq"] - tones["lonq"]
+    isolation = {}
+    for ring in ("i", "q"):
+        gates = [abs(tones[f"lop{ring}"]), abs(tones[f"lon{ring}"])]
+        leak = max(abs(tones[f"ring{ring}p"]), abs(tones[f"ring{ring}n"]))
+        isolation[ring] = decibels(min(gates) / leak)
+    error = quadrature_error(drive_i, drive_q)
+    return {"vgate_min_v": min(abs(tones[name]) for name in ("lopi", "loni", "lopq", "lonq")),
+            "iq_phase_deg": abs(error), "iq_phase_err_deg": error, "iq_amp_db": decibels(abs(drive_i) / abs(drive_q)),
+            "iso_i_db": isolation["i"], "iso_q_db": isolation["q"], "iso_db": min(isolation.values()),
+            "balance_i_deg": balance(tones["lopi"], tones["loni"])["phase_err_deg"],
+            "balance_q_deg": balance(tones["lopq"], tones["lonq"])["phase_err_deg"]}
+
+
+def farthest(values):
+    """The value farthest from zero, with its sign; a tie keeps the first."""
+    if not values:
+        raise MeasureError("no value to choose from")
+    return max(values, key=abs)
+
+
+def pair_levels(record, periods, frequency):
+    """DC levels of the four TIA inputs and of both TIAs' output common mode less VCM, in mV, the farthest of each
+    with its sign, as means over the last whole LO periods."""
+    time = column(record, "time")
+    window = time >= time[-1] - periods / frequency
+    mean = {name: float(np.mean(column(record, name)[window])) for name in
+            ("vcm", "ringip", "ringin", "ringqp", "ringqn", "ifip", "ifin", "ifqp", "ifqn")}
+    inputs = [mean[name] - mean["vcm"] for name in ("ringip", "ringin", "ringqp", "ringqn")]
+    outputs = [(mean[f"if{channel}p"] + mean[f"if{channel}n"]) / 2 - mean["vcm"] for channel in ("i", "q")]
+    return {"input_level_mv": farthest(inputs) * 1e3, "output_level_mv": farthest(outputs) * 1e3}
+
+
+def gate_stress(record):
+    """Peak gate-to-channel voltage of the four gate nodes over the whole record, the channel at VCM."""
+    vcm = column(record, "vcm")
+    return max(float(np.max(column(record, name) - vcm)) for name in ("lopi", "loni", "lopq", "lonq"))
+
+
+def pair_conversion(record, rf_frequency, if_frequency, start):
+    """Gains of both channels, their ratio and the I/Q phase error of the IF outputs over one IF period.
+
+    With RF above the LO and the Q gates lagging the I gates, the Q output leads the I output by 90 degrees.
+    """
+    time = column(record, "time")
+    stop = start + 1 / if_frequency
+    rf = tone(time, column(record, "rfp") - column(record, "rfn"), rf_frequency, start, stop)
+    if abs(rf) < RF_FLOOR:
+        raise MeasureError(f"no RF at the RF pins: {abs(rf) * 1e6:.3g} uV at {rf_frequency:.6g} Hz")
+    outputs = {channel: tone(time, column(record, f"if{channel}p") - column(record, f"if{channel}n"), if_frequency, start, stop)
+               for channel in ("i", "q")}
+    gain_i, gain_q = (decibels(abs(outputs[channel]) / abs(rf)) for channel in ("i", "q"))
+    error = quadrature_error(outputs["q"], outputs["i"])
+    return {"gain_i_db": gain_i, "gain_q_db": gain_q, "gain_db": min(gain_i, gain_q), "iq_gain_db": abs(gain_i - gain_q),
+            "iq_phase_deg": abs(error), "iq_phase_err_deg": error,
+            "image_db": image_rejection_db(abs(outputs["q"]) / abs(outputs["i"]), error), "vrf_mv": abs(rf) * 1e3}
 
 
 def command_balance(args):
@@ -366,13 +490,18 @@ def command_larger(args):
 
 def command_iip2(args):
     plus, minus = _record(args.dir, args.plus), _record(args.dir, args.minus)
-    result = two_tone(plus, minus, args.first_frequency, args.second_frequency, args.if_frequency, args.start, args.periods)
-    if result["fundamental_v"] < RF_FLOOR:
-        raise MeasureError(f"no fundamental at the IF output: {result['fundamental_v'] * 1e6:.3g} uV")
-    if result["im2_v"] == 0:
-        raise MeasureError("the two runs give the same IF output, so the record has no second-order product")
-    report({"iip2_dbm": intercept_dbm(result["fundamental"], result["second"], args.source_resistance),
-            "fund_mv": result["fundamental_v"] * 1e3, "im2_uv": result["im2_v"] * 1e6, "tone_emf_mv": result["emf_v"] * 1e3})
+    figures = {}
+    for channel in args.channels or [""]:
+        pins, name = (f"if{channel}p", f"if{channel}n"), f"_{channel}" if channel else ""
+        result = two_tone(plus, minus, args.first_frequency, args.second_frequency, args.if_frequency, args.start,
+                          args.periods, pins)
+        if result["fundamental_v"] < RF_FLOOR:
+            raise MeasureError(f"no fundamental at {pins[0]}, {pins[1]}: {result['fundamental_v'] * 1e6:.3g} uV")
+        if result["im2_v"] == 0:
+            raise MeasureError("the two runs give the same IF output, so the record has no second-order product")
+        figures |= {f"iip2{name}_dbm": intercept_dbm(result["fundamental"], result["second"], args.source_resistance),
+                    f"fund{name}_mv": result["fundamental_v"] * 1e3, f"im2{name}_uv": result["im2_v"] * 1e6}
+    report(figures | {"tone_emf_mv": result["emf_v"] * 1e3})
 
 
 def main(argv=None):
@@ -403,6 +532,37 @@ def main(argv=None):
     one.add_argument("--vddd", type=float, default=digital)
     one.set_defaults(run=command_gain)
 
+    one = sub.add_parser("iq_wake")
+    one.add_argument("--record", default="iq_wake.txt")
+    one.add_argument("--wakes", type=int, default=2)
+    one.add_argument("--vdd", type=float, default=supply)
+    one.add_argument("--vddd", type=float, default=digital)
+    one.set_defaults(run=command_iq_wake)
+
+    one = sub.add_parser("iq_gain")
+    one.add_argument("--record", default="iq_macro.txt")
+    one.add_argument("--rf-frequency", type=float, default=5.81e9)
+    one.add_argument("--if-frequency", type=float, default=10e6)
+    one.add_argument("--delay", type=float, default=50e-9)
+    one.add_argument("--pd-fall", type=float, default=0.0)
+    one.add_argument("--vddd", type=float, default=digital)
+    one.set_defaults(run=command_iq_gain)
+
+    one = sub.add_parser("iq_conversion")
+    one.add_argument("--record", default="iq_conversion.txt")
+    one.add_argument("--lo-frequency", type=float, default=5.8e9)
+    one.add_argument("--rf-frequency", type=float, default=5.81e9)
+    one.add_argument("--if-frequency", type=float, default=10e6)
+    one.add_argument("--periods", type=int, default=58)
+    one.add_argument("--start", type=float, default=60e-9, help="start of the IF period")
+    one.set_defaults(run=command_iq_conversion)
+
+    one = sub.add_parser("iq_lo")
+    one.add_argument("--record", default="iq_lo.txt")
+    one.add_argument("--frequency", type=float, default=5.8e9)
+    one.add_argument("--periods", type=int, default=58)
+    one.set_defaults(run=command_iq_lo)
+
     one = sub.add_parser("isolation")
     one.add_argument("--record", default="isolation.txt")
     one.add_argument("--frequency", type=float, default=5.8e9)
@@ -432,6 +592,7 @@ def main(argv=None):
     one.add_argument("--start", type=float, default=40e-9)
     one.add_argument("--periods", type=int, default=1)
     one.add_argument("--source-resistance", type=float, default=100.0)
+    one.add_argument("--channels", nargs="+", choices=("i", "q"), help="the quadrature pair's channels, outputs ifXp and ifXn")
     one.set_defaults(run=command_iip2)
 
     one = sub.add_parser("larger")

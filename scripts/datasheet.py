@@ -22,6 +22,10 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUS = re.compile(r"^(met|missed|not measured)(?: on the (?:schematic|layout))?( \(stretch\))?$")
 WHERE = re.compile(r"^(\w+)(?: sample (\d+))?$")
 LAYOUTS = ("quad", "trim_bank", "ota")
+LEADING = ("macdor", "macdor_iq")
+CORNERS = ("tt", "ss", "ff")
+IQ_SWEEP = ("gate_iq_phase_err_deg", "if_iq_phase_err_deg", "gate_iq_amp_db", "if_iq_gain_db", "gain_i_db",
+            "gain_q_db", "image_db")
 
 
 class DatasheetError(Exception):
@@ -32,6 +36,7 @@ class DatasheetError(Exception):
 # Blocks that each bench deck holds, read from bench/*.sp. A bench whose circuit holds a drawn block is
 # simulated from that block's extraction wherever its configuration gives one.
 CORE = ("balun", "trim_bank", "lo_bias", "quad", "ota", "tia", "bias")
+PAIR_CORE = ("quadrature",) + CORE
 BENCH_BLOCKS = {
     "macro": CORE + ("sequencer",),
     "wake": CORE + ("sequencer",),
@@ -47,6 +52,13 @@ BENCH_BLOCKS = {
     "quad": ("quad",),
     "trim_bank": ("trim_bank",),
     "seq_cosim": ("sequencer",),
+    "iq_macro": PAIR_CORE + ("sequencer",),
+    "iq_wake": PAIR_CORE + ("sequencer",),
+    "iq_supply": PAIR_CORE + ("sequencer",),
+    "iq_lo": PAIR_CORE,
+    "quadrature": ("quadrature", "bias", "balun", "trim_bank", "lo_bias", "quad"),
+    "iq_noise": ("bias", "quad", "ota", "tia"),
+    "iq_loop": ("bias", "quad", "ota", "tia"),
 }
 OTHER_SOURCES = {
     "seq_bench": "digital simulation (Icarus)",
@@ -83,6 +95,14 @@ PINS = [
     ("READY", "out", "high once the IF output is valid"),
     ("VDDA, VDDD", "supply", "1.08 to 1.32 V each"),
     ("VSS", "ground", ""),
+]
+
+PAIR_PINS = [
+    ("LO", "in", "LO from a 50 ohm source, +3.7 dBm at 5.8 GHz, which covers 3 dB for the split and the "
+                 "largest loss of the quadrature network"),
+    ("IFIP, IFIN", "out", "differential IF of the I channel, common mode at VCM, loaded as IFP, IFN"),
+    ("IFQP, IFQN", "out", "differential IF of the Q channel, common mode at VCM, loaded as IFP, IFN"),
+    ("IQTRIM[3:0]", "in", "I/Q phase trim, binary, static, tied to code {code}"),
 ]
 
 MODES = [
@@ -169,8 +189,8 @@ def configurations(root):
     found = sorted(path for path in (root / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
     if not found:
         raise DatasheetError(f"no configuration in {root / 'signoff'}")
-    # The macro's own configuration leads, the drawn blocks follow
-    found.sort(key=lambda path: (path.stem != "macdor", path.stem))
+    # The single macro leads, then the pair, then the drawn blocks
+    found.sort(key=lambda path: (LEADING.index(path.stem) if path.stem in LEADING else len(LEADING), path.stem))
     return [(path.stem, path.relative_to(root).as_posix(), load_config(root, path.relative_to(root))) for path in found]
 
 
@@ -343,29 +363,53 @@ def measured(row):
 
 # CURVE INPUTS
 
-def read_trim_sweep(path):
+def read_sweep(path, columns, target):
+    """The figures of a trim sweep by code, each code from 0 to 15 exactly once."""
     if not path.is_file():
-        raise DatasheetError(f"no trim sweep {path}: run make trim-sweep")
+        raise DatasheetError(f"no trim sweep {path}: run make {target}")
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     reader = csv.DictReader(lines)
-    if not reader.fieldnames or not {"code", "iso_db"} <= set(reader.fieldnames):
-        raise DatasheetError(f"{path} has no columns code and iso_db")
+    missing = [column for column in ("code", *columns) if column not in (reader.fieldnames or [])]
+    if missing:
+        raise DatasheetError(f"{path} has no column {missing[0]}")
     sweep = {}
     for line_number, entry in enumerate(reader, start=2):
-        code = parse_float(entry["code"] or "", f"{path} row {line_number}")
-        sweep[int(code)] = parse_float(entry["iso_db"] or "", f"{path} row {line_number}")
+        where = f"{path} row {line_number}"
+        if None in entry:
+            raise DatasheetError(f"{where} has more fields than the header")
+        code = parse_float(entry["code"] or "", where)
+        if code != int(code) or not 0 <= code <= 15 or int(code) in sweep:
+            raise DatasheetError(f"{where}: code {entry['code']} is not a new code from 0 to 15")
+        sweep[int(code)] = {column: parse_float(entry[column] or "", where) for column in columns}
     if sorted(sweep) != list(range(16)):
         raise DatasheetError(f"{path} does not hold each of the 16 codes once")
     return sweep
 
 
-def read_trim_code(path):
+def read_trim_sweep(path):
+    return {code: figures["iso_db"] for code, figures in read_sweep(path, ["iso_db"], "trim-sweep").items()}
+
+
+def read_trim_code(path, name="trim_code"):
     if not path.is_file():
         raise DatasheetError(f"no trim code file {path}")
-    found = re.findall(r"(?m)^\.param\s+trim_code\s*=\s*(\d+)\s*$", path.read_text())
+    found = re.findall(rf"(?m)^\.param\s+{name}\s*=\s*(\d+)\s*$", path.read_text())
     if len(found) != 1 or not 0 <= int(found[0]) <= 15:
-        raise DatasheetError(f"{path} does not set one trim_code from 0 to 15")
+        raise DatasheetError(f"{path} does not set one {name} from 0 to 15")
     return int(found[0])
+
+
+def read_iq_trim(root):
+    """The IQTRIM sweep and its chosen code, which must be a code of least IF I/Q phase error."""
+    path = root / "doc" / "iq_trim_sweep.csv"
+    sweep = read_sweep(path, IQ_SWEEP, "iq-trim-sweep")
+    chosen = read_trim_code(root / "bench" / "iq_trim_code.sp", "iqtrim_code")
+    # The csv holds four digits, so a code tied with the chosen one after rounding is accepted
+    best = min(sweep, key=lambda code: abs(sweep[code]["if_iq_phase_err_deg"]))
+    if abs(sweep[best]["if_iq_phase_err_deg"]) < abs(sweep[chosen]["if_iq_phase_err_deg"]):
+        raise DatasheetError(f"bench/iq_trim_code.sp sets code {chosen}, but code {best} has the least IF I/Q "
+                             f"phase error in {path}; they come from different sweeps")
+    return sweep, chosen
 
 
 def read_iip2_seeds(path):
@@ -438,6 +482,20 @@ def read_areas(runs, name, cells):
     return areas
 
 
+def channel_gains(channels):
+    """Gain of each channel at tt, ss and ff, and the worst of them as (channel, corner, value)."""
+    gains = {}
+    for channel, row in channels.items():
+        found = {corner: value for corner, sample, value, _ in row["values"] if sample is None}
+        missing = [corner for corner in CORNERS if corner not in found]
+        if missing:
+            raise DatasheetError(f"row {row['name']} has no value at {missing[0]}")
+        gains[channel] = [found[corner] for corner in CORNERS]
+    entries = [(channel, corner, value) for channel, values in gains.items() for corner, value in zip(CORNERS, values)]
+    worst = min(entries, key=lambda entry: least_margin(channels[entry[0]]["bounds"], entry[2]))
+    return gains, worst
+
+
 # CURVES
 
 def plotting():
@@ -508,6 +566,42 @@ def plot_trim(plt, sweep, chosen, limit, image):
     save(plt, figure, image)
 
 
+def plot_iq_trim(plt, sweep, chosen, limit, image):
+    codes = sorted(sweep)
+    figure, axes = plt.subplots(figsize=(4.2, 2.8))
+    for column, style, label in (("gate_iq_phase_err_deg", "o-", "gate drives"),
+                                 ("if_iq_phase_err_deg", "s-", "IF outputs")):
+        axes.plot(codes, [sweep[code][column] for code in codes], style, markersize=3, label=label)
+    axes.plot([chosen], [sweep[chosen]["if_iq_phase_err_deg"]], "s", color="black", markersize=7, fillstyle="none",
+              label=f"chosen code {chosen}")
+    axes.axhline(limit, color="red", linestyle="--", label=f"limit \u00b1{number(limit)} deg")
+    axes.axhline(-limit, color="red", linestyle="--")
+    spread = max([limit] + [abs(sweep[code][column]) for code in codes
+                            for column in ("gate_iq_phase_err_deg", "if_iq_phase_err_deg")])
+    axes.set_ylim(-spread * 1.3, spread * 1.3)
+    axes.set_xlabel("IQTRIM code")
+    axes.set_ylabel("I/Q phase error (deg)")
+    axes.set_title("IQTRIM sweep, tt, no mismatch, extracted core")
+    axes.legend(loc="best")
+    save(plt, figure, image)
+
+
+def plot_iq_gain(plt, gains, limit, source_text, image):
+    figure, axes = plt.subplots(figsize=(4.2, 2.8))
+    for channel, values in gains.items():
+        axes.plot(CORNERS, values, "o-", label=f"{channel} channel")
+        for index, (corner, value) in enumerate(zip(CORNERS, values)):
+            above = value >= max(other[index] for other in gains.values())
+            axes.annotate(f"{value:.2f}", (corner, value), textcoords="offset points", xytext=(6, 4 if above else -10))
+    axes.axhline(limit, color="red", linestyle="--", label=f"limit {number(limit)} dB")
+    axes.set_ylim(0, max(max(values) for values in gains.values()) * 1.2)
+    axes.set_xlabel("corner")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_title(f"iq_macro bench, {source_text}")
+    axes.legend(loc="lower right")
+    save(plt, figure, image)
+
+
 def plot_wake(plt, wake, limit_us, source_text, image):
     figure, axes = plt.subplots(figsize=(5.6, 3.0))
     final = wake["final"] * 1e3
@@ -543,6 +637,31 @@ def plot_iip2(plt, seeds, limits, label, image):
 
 
 # DOCUMENT
+
+def pair_section(pair, pictures):
+    run = f"``signoff run {pair['relative']}``"
+    channel, corner, value = pair["worst"]
+    pins = [(pin, direction, function.format(code=pair["chosen"])) for pin, direction, function in PAIR_PINS]
+    text = ["Quadrature pair", "---------------", "",
+            "The quadrature pair (macdor_iq) is a second top level. Two rings with their TIAs share one RF "
+            "input, a lumped quadrature coupler splits the LO between the rings' baluns, and a second trim bank "
+            f"on IQTRIM[3:0] trims the I/Q phase. The pair is judged by its own configuration, {pair['relative']}, "
+            "whose rows are part of the specification above. As in the single macro, the quad, the trim banks and "
+            "the OTA are simulated from their extracted layouts, and the coupler, baluns, lo_bias and bias are "
+            "schematics.", "",
+            "The pair has the pins of the single macro, with IFP and IFN replaced by one output pair for each "
+            "channel. The pins that differ are listed below.", ""]
+    text += list_table(["Pin", "Direction", "Function"], pins, [16, 12, 72])
+    text += ["I/Q phase error of the gate drives and of the IF outputs against IQTRIM code, from "
+             "``make iq-trim-sweep`` (doc/iq_trim_sweep.csv), at tt without mismatch on the extracted quad, "
+             f"trim bank and OTA. The chosen code {pair['chosen']} (bench/iq_trim_code.sp) is marked, and the "
+             f"limit of ``iq_phase_outputs`` is drawn at {number(pair['phase_limit'])} deg either way.", "",
+             f".. image:: {pictures['iq_trim']}", "",
+             f"Conversion gain of both channels against corner, from {run} (iq_macro bench, {pair['source']}). "
+             f"The lowest is {number(value)} dB on the {channel} channel at {corner}.", "",
+             f".. image:: {pictures['iq_gain']}", ""]
+    return text
+
 
 def wrap(line):
     if line.startswith((" ", ".", "-", "*")) or len(line) <= 100:
@@ -607,7 +726,7 @@ def provenance(runs):
     return f"the sign-off run of commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
-def document(root, configs, pictures, wake, supply, areas, iip2, runs):
+def document(root, configs, pictures, wake, supply, areas, iip2, runs, pair=None):
     macro = configs[0]["relative"]
     text = [".. Generated by scripts/datasheet.py (make datasheet) from the sign-off run; do not edit.", "",
             "MACDOR datasheet", "================", "", DESIGN.strip(), "",
@@ -664,8 +783,10 @@ def document(root, configs, pictures, wake, supply, areas, iip2, runs):
              f".. image:: {pictures['wake']}", "",
              f"IIP2 over {len(iip2['seeds'])} mismatch seeds of the model at tt ({iip2['label']}), against the "
              "40 dBm row and the 50 dBm stretch row.", "",
-             f".. image:: {pictures['iip2']}", "",
-             "Layout", "------", "",
+             f".. image:: {pictures['iip2']}", ""]
+    if pair:
+        text += pair_section(pair, pictures)
+    text += ["Layout", "------", "",
              "The drawn core, each block from its own configuration of kind analog (DRC, LVS and extraction).", ""]
     text += list_table(["Block", "Configuration", "Area (um2)"],
                        [[block, f"signoff/{block}.toml", number(areas[block], 5)] for block in LAYOUTS])
@@ -699,6 +820,18 @@ def build(root, runs, out, iip2_path):
     areas = {}
     for block in LAYOUTS:
         areas |= read_areas(runs, block, [block])
+    pair = None
+    if any(config["name"] == "macdor_iq" for config in configs):
+        channels = {channel: measured(find_row(configs, "macdor_iq", f"iq_gain_{channel.lower()}"))
+                    for channel in ("I", "Q")}
+        if channels["I"]["bounds"] != channels["Q"]["bounds"]:
+            raise DatasheetError("iq_gain_i and iq_gain_q have different limits, and the gain curve draws one")
+        gains, worst = channel_gains(channels)
+        iq_sweep, iq_chosen = read_iq_trim(root)
+        pair = {"relative": next(config["relative"] for config in configs if config["name"] == "macdor_iq"),
+                "gains": gains, "worst": worst, "gain_limit": channels["I"]["limit"],
+                "source": channels["I"]["source"], "sweep": iq_sweep, "chosen": iq_chosen,
+                "phase_limit": find_row(configs, "macdor_iq", "iq_phase_outputs")["limit"]}
     layouts = {block: root / "doc" / f"layout_{block}.png" for block in LAYOUTS}
     for block, path in layouts.items():
         if not path.is_file():
@@ -707,6 +840,8 @@ def build(root, runs, out, iip2_path):
     plt = plotting()
     names = {"gain": "datasheet_gain.png", "isolation": "datasheet_isolation.png", "trim": "datasheet_trim.png",
              "wake": "datasheet_wake.png", "iip2": "datasheet_iip2.png"}
+    if pair:
+        names |= {"iq_trim": "datasheet_iq_trim.png", "iq_gain": "datasheet_iq_gain.png"}
     images = {key: [] for key in names}
     plot_gain(plt, gain, images["gain"])
     plot_isolation(plt, isolation, images["isolation"])
@@ -714,8 +849,11 @@ def build(root, runs, out, iip2_path):
     plot_wake(plt, wake, wake_row["limit"], wake_row["source"], images["wake"])
     label = relative_to(iip2_path, root)
     plot_iip2(plt, seeds, iip2_limits, label, images["iip2"])
+    if pair:
+        plot_iq_trim(plt, pair["sweep"], pair["chosen"], pair["phase_limit"], images["iq_trim"])
+        plot_iq_gain(plt, pair["gains"], pair["gain_limit"], pair["source"], images["iq_gain"])
     pictures = dict(names) | {f"layout_{block}": relative_to(path, out) for block, path in layouts.items()}
-    text = document(root, configs, pictures, wake, supply, areas, {"seeds": seeds, "label": label}, runs)
+    text = document(root, configs, pictures, wake, supply, areas, {"seeds": seeds, "label": label}, runs, pair)
 
     out.mkdir(parents=True, exist_ok=True)
     for key, name in names.items():

@@ -72,3 +72,21 @@ cwvcm VCM VSS 10f
 cwvgb VGB VSS 10f
 cwib IBIAS VSS 10f
 .ends bias
+
+.subckt bias_pair EN IBIASI IBIASQ VCM VGB VDDA VSS
+* The quadrature pair's bias. The reference sinks IBIASI from the first OTA's diode, and a copy of that
+* diode's current, turned by an nMOS diode, sinks IBIASQ from the second OTA's. Both OTAs pull their
+* IBIAS pins to VDDA in power-down, so the copy is off with them
+xbias EN IBIASI VCM VGB VDDA VSS bias
+
+* SECOND IBIAS OUTPUT
+xmc1 copy IBIASI VDDA VDDA sg13_lv_pmos w=5u l=0.4u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u  ; as the OTA's diode, 20 uA
+xmd1 copy copy VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmd2 copy copy VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmq1 IBIASQ copy VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmq2 IBIASQ copy VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+
+* WIRE LOAD ESTIMATE
+cwcopy copy VSS 5f
+cwibq IBIASQ VSS 10f
+.ends bias_pair

@@ -53,3 +53,13 @@ cwoutn OUTN VSS 10f
 xamp VGP VGN OUTP OUTN OUTP OUTN INP INN VCM IBIAS EN RSTN VDDA VSS ota
 xnet INP INN VGP VGN OUTP OUTN RSTN VDDA VSS tia_feedback
 .ends tia
+
+.subckt tia_follower INP INN OUTP OUTN VCM IBIAS EN RSTN VDDA VSS
+* The quadrature pair's second TIA. Its IF nodes share one DC node with the first TIA's through the
+* two rings and the RF pins, about 50 ohm in common mode, so a second input loop would fight the first
+* over its offset. The injector pins go to VSS instead, and the first TIA's loop sets the level of all
+* four inputs. The injector sources' current then flows to VSS as it would through the sinks, so both
+* OTAs draw alike and no node is left floating
+xamp VGP VGN OUTP OUTN OUTP OUTN VSS VSS VCM IBIAS EN RSTN VDDA VSS ota
+xnet INP INN VGP VGN OUTP OUTN RSTN VDDA VSS tia_feedback
+.ends tia_follower

@@ -1,0 +1,105 @@
+LO quadrature network
+=====================
+
+The LO network
+--------------
+
+The LO pin feeds the I and Q baluns through a lumped coupled-inductor
+quadrature coupler. LOI is the coupled port and LOQ the through port, so Q
+lags I by 90 degrees. Two 0.604 nH windings coupled by K = 0.8 carry 16 um
+cap_cmim cross caps at both ends, and the isolated port is terminated in
+100 ohm of rppd. Each winding is an ideal inductor with the series
+resistance of Q = 10 at 5.8 GHz. No input DC block is used, because the
+baluns' own 5 pF caps already block the pin. The I/Q trim bank hangs on LOT
+and is coupled to LOQ through a 290 fF cap_cmim, while LOT is held at VSS
+through 63 kohm of rppd.
+
+We chose the coupler over an LC phase-shift pair. The pair (19 um series
+cap to the I balun, 3.096 nH with 11.28 ohm and a 17 um series cap to the Q
+balun) matches better and loses less, but its I/Q phase follows the baluns'
+input resistance, which moves from about 44 ohm at ff to 57 ohm at ss. The
+coupler sends equal reflections from the two baluns to its termination, so
+its phase moves by about 1 degree over the corners where the pair moves by
+10 degrees. The pair also puts 1.8 dB more drive on I than on Q at tt,
+because only the Q branch carries the inductor's loss.
+
+The table gives both networks at the middle I/Q trim code 8 and the TRIM
+code of the trim code file, from bench quadrature_choice (topology 1 is the
+coupler, topology 2 the LC pair) at tt, ss and ff without mismatch. The
+network and the baluns, lo_bias and bias are schematic, and the quad rings
+and trim banks are extracted. The pin is driven with +3.6 dBm available
+from 50 ohm. S11 is the worst of 5.45, 5.8 and 6.15 GHz, which for the
+coupler is 5.45 GHz at every corner. Loss is the available power at the
+pin against the power delivered into the two balun inputs, so it includes
+the pin's mismatch.
+
+=========  ======  ========  ==========  ==========  ===============  ============
+Network    Corner  S11 (dB)  Loss (dB)   Gate (V)    Phase err (deg)  Imbal. (dB)
+=========  ======  ========  ==========  ==========  ===============  ============
+Coupler    tt      -14.3     0.57        0.556       -0.07            0.12
+Coupler    ss      -14.2     0.65        0.530       1.04             0.53
+Coupler    ff      -14.4     0.51        0.548       0.79             -0.41
+LC pair    tt      -19.3     0.40        0.509       1.69             1.83
+LC pair    ss      -19.5     0.34        0.494       -4.17            2.14
+LC pair    ff      -18.0     0.49        0.536       6.04             0.83
+=========  ======  ========  ==========  ==========  ===============  ============
+
+Gate is the smallest peak fundamental of the four gate nodes. Phase error
+is the phase of the I ring's differential gate drive less that of the Q
+ring's, less 90 degrees. Imbalance is the I ring's differential gate
+amplitude over the Q ring's.
+
+With the coupler, each balun input receives between -0.33 dBm (Q at ss)
+and +0.27 dBm (Q at ff). The amplitude imbalance of the coupler follows the
+cap_cmim corner, which moves the coupler's electrical length by about 5 %.
+The baluns' input resistance shifts it the other way, and the shunt caps
+and the termination were fitted so that the two shifts partly cancel. Even
+so, the imbalance at ss is 0.53 dB, just above the 0.5 dB we aimed for.
+
+The shunt caps are unequal on purpose. LOI has no shunt cap and LOQ has
+37 fF, because the trim bank adds about 165 fF on LOQ at code 8. A 13 um cap
+on the isolated port and a 4.2 um cap on the pin complete the coupler.
+
+The I/Q trim
+------------
+
+The trim bank on LOT is the balun's trim_bank. A higher IQTRIM code lowers
+its capacitance, which advances Q and makes the phase error more negative.
+The figures below come from bench quadrature at each corner with IQTRIM
+swept over all 16 codes, without mismatch, with the network and balun
+schematic and the quad rings and trim banks extracted. The error is
+monotonic in the code at every corner.
+
+======  ==========  ===========  ==============  ==================  ==============
+Corner  Code 0 err  Code 15 err  Range (deg)     Step, min to max    Step at 8 to 9
+======  ==========  ===========  ==============  ==================  ==============
+tt      2.02        -3.42        5.44            0.20 to 0.63        0.36
+ss      3.74        -3.19        6.92            0.26 to 0.78        0.46
+ff      2.39        -1.84        4.23            0.15 to 0.50        0.28
+======  ==========  ===========  ==============  ==================  ==============
+
+We define the untrimmed error as the error at the middle code 8. It is
+-0.07 degree at tt, 1.04 degrees at ss and 0.79 degree at ff, so the
+smallest range (4.23 degrees at ff) is twice the worst untrimmed error
+(2.08 degrees) with a little margin. The step grows with the code, because
+the bank sits behind a series cap. It stays at or under 0.5 degree below
+code 12 at tt and below code 10 at ss, but reaches 0.63 degree at tt and
+0.78 degree at ss between codes 14 and 15.
+
+Code 8 gives the least error at tt without mismatch (-0.07 degree, against
+0.26 degree at code 7 and -0.43 degree at code 9). Code 8 is therefore held
+at every corner. The ten-seed spread at that code, from bench quadrature
+with 10 mismatch samples at each corner, is given below.
+
+======  ===================  ============  ====================  ==============
+Corner  Phase err (deg)      Sigma (deg)   Imbalance (dB)        Gate min (V)
+======  ===================  ============  ====================  ==============
+tt      -0.40 to 0.60        0.38          0.08 to 0.22          0.551
+ss      0.73 to 1.79         0.38          0.49 to 0.62          0.526
+ff      0.49 to 1.51         0.40          -0.45 to -0.30        0.542
+======  ===================  ============  ====================  ==============
+
+Every seed stays within 2 degrees. The drift of the untrimmed error from tt
+is 1.1 degrees at ss and 0.86 degree at ff, both positive, so the ss
+seeds leave the least margin (0.21 degree). The amplitude imbalance at ss
+exceeds 0.5 dB on most seeds.
