@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := quad trim_bank ota
 
-.PHONY: all deps build layout extract typ typ-iq wake trim-sweep iq-trim-sweep model crossings seeds seeds-iip2 iip2-check tia-groups test signoff datasheet clean
+.PHONY: all deps build layout extract typ typ-iq wake trim-sweep iq-trim-sweep quadrature-choice model crossings seeds seeds-iip2 iip2-check tia-groups test signoff datasheet clean
 
 all: build
 
@@ -46,6 +46,17 @@ trim-sweep: deps build
 # bench/iq_trim_code.sp; each code's deck and run folder are under build/iq_trim
 iq-trim-sweep: deps build
 	$(PYTHON) scripts/iq_trim_sweep.py
+
+# Both LO networks with both LO chains as load at every corner, the coupler as topology 1 and the LC
+# phase-shift pair as 2 (doc/quadrature.rst)
+quadrature-choice: deps build
+	mkdir -p build/quadrature_choice
+	set -e; for topology in 1 2; do \
+	  sed -e "s/^.param topology=1/.param topology=$$topology/" -e 's#^.include \.\./#.include ../../#' \
+	    -e 's#^.include trim_code.sp#.include ../../bench/trim_code.sp#' bench/quadrature_choice.sp \
+	    > build/quadrature_choice/topology_$$topology.sp; \
+	  bash scripts/runs.sh bench/iq_runs.toml build/runs/quadrature_choice_$$topology.log "tt ss ff" quadrature_choice \
+	    -D topology=$$topology --out build/quadrature_choice/runs_$$topology; done
 
 # The ring model at tt from its block benches, against the core's own conversion transient
 MODEL_RUN := build/signoff/macdor.sim.model_gain/spec/model_gain/tt

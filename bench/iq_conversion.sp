@@ -7,7 +7,9 @@ MACDOR quadrature pair core: enables high, RF at LO plus 10 MHz, I/Q phase of th
 .include iq_drive.sp
 
 * STEP CONTROL
-.option reltol=1e-3
+* Trapezoidal steps of 4 ps. Gear at 4 ps damps the LO and moved the I/Q phase by 0.3 degree; against
+* gear at 2 ps at tt the gate drives' and the outputs' I/Q phase agree within 0.01 degree
+.option reltol=1e-3 method=trap
 
 * SUPPLIES AND ENABLES
 vdda vdda 0 {vdd}

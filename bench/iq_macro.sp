@@ -9,11 +9,10 @@ MACDOR quadrature pair: wake from power-down, then RF at LO plus 10 MHz to both 
 .include iq_drive.sp
 
 * STEP CONTROL
-* reltol 1e-3 as in the single macro's bench, but no 4 ps ceiling: the truncation error holds the LO-rate
-* steps near 4.5 ps, and the 290 ns before the LO starts, almost half the points with a ceiling, take long
-* steps. At tt the gains agree with a run at a 4 ps ceiling within 0.003 dB and the I/Q phase within
-* 0.02 degrees (doc/costs.rst)
-.option reltol=1e-3
+* reltol 1e-3 with trapezoidal steps under a 4 ps ceiling. Gear at 4 ps damps the LO and moved the I/Q
+* phase by 0.3 degree in the core's conversion bench; with no ceiling the truncation error let trapezoidal
+* steps grow to 7 ps, 0.2 degree off (doc/costs.rst)
+.option reltol=1e-3 method=trap
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -47,7 +46,7 @@ rifq ifqp ifqn 20k
 
 .control
 save v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(ready)
-tran 1n 0.62u 0.4u
+tran 1n 0.62u 0.4u 4p
 rusage time totiter traniter tranpoints tranaccept tranrej
 set wr_singlescale
 set wr_vecnames

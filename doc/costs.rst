@@ -80,3 +80,30 @@ cut's 255 CPU minutes and the budget's 175. The run of commit 8fdf3e9, with
 the input common-mode loop and the TIA's input resistors, took 37.9 minutes
 and 67.9 CPU minutes. The macro bench is the largest at 5.67 minutes a run,
 where the first cut took about 44 a corner.
+
+Step control of the pair's decks
+--------------------------------
+
+The pair's LO-rate decks were checked at tt, IQTRIM code 8, with the quad,
+trim bank and OTA extracted, each through ``signoff sim`` on a copy of the
+deck with the one setting changed (the copies are not kept).
+
+- iq_lo runs trapezoidal steps under a 4 ps ceiling over 15 ns. Against gear
+  steps under 2 ps over 30 ns, the smallest gate amplitude was 0.5616 against
+  0.5620 V, the gate drives' I/Q phase -0.080 against -0.085 degree and the
+  isolation 68.80 against 68.79 dB. Gear under 4 ps took 2 % off the gate
+  amplitudes.
+- iq_conversion, the deck of make iq-trim-sweep, runs trapezoidal steps under
+  4 ps over 160 ns. Against gear under 2 ps, the gate drives' I/Q phase was
+  -0.086 against -0.090 degree and the outputs' 0.070 against 0.064 degree.
+  Gear under 4 ps read -0.28 and -0.24 degree, and trapezoidal steps with no
+  ceiling and trtol 1 read -0.23 and -0.15 degree with steps near 7 ps.
+- iq_macro ran first as the single macro's deck does, gear at reltol 1e-3
+  under a 4 ps ceiling. Its gains agreed with a run at reltol 1e-4 within
+  0.01 dB (15.542 and 15.582 against 15.536 and 15.587 dB), but its I/Q
+  phase read -0.40 against -0.05 degree, and at tt it took 11.6 CPU minutes
+  on the loaded 8-core machine, over its 10-minute cap. With no ceiling it
+  took 8.2 minutes and read the same gains within 0.003 dB, but its phase
+  carries the same gear damping as the conversion bench's. The deck now runs
+  trapezoidal steps under 4 ps, as the conversion bench does, and its cost
+  is in the README's table.

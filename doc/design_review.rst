@@ -314,7 +314,9 @@ Review of the plan's second revision
        each gate would get about 0.36 V against 0.5 V.
      - blocks the pair's LO target
      - Each balun takes 0 dBm as in the single macro.
-     - not yet run: the pair is not built (signoff/pending)
+     - iq_lo at every corner and seed: the four gate amplitudes (rows
+       iq_gate_amplitude and iq_gate_amplitude_typical); the LO pin takes
+       +3.7 dBm
    * - F2
      - Two DC loops on one node: in reset the TIA's switches join its inputs
        and outputs, and in the pair the four TIA inputs are one DC node.
@@ -322,10 +324,12 @@ Review of the plan's second revision
      - The input loop's injectors are cut from the inputs while if_rst_n is
        low and keep their current, so the supply does not step; the output
        level integrator holds the CMFB's reference at VCM in reset. N_BIAS
-       8 and N_SETTLE 3 come from wake runs that include the release. The
-       pair's shared loop is not built yet.
+       8 and N_SETTLE 3 come from wake runs that include the release. In
+       the pair only the I TIA's input loop holds the four TIA inputs, and
+       the Q OTA's injector pins go to VSS, so no current runs between loops.
      - rows wake, wake_valid_at_ready, ready_time and bias_settle at every
-       corner, extracted core; the pair: not yet run
+       corner, extracted core; the pair's iq_input_level, iq_output_level
+       and iq_wake at every corner
    * - F3
      - A gate-stress rule of VDDA at every corner took away at ss the
        overdrive that IIP2 needs.
@@ -345,7 +349,7 @@ Review of the plan's second revision
      - procedural
      - Caps restated from the measured run; the pair lands only with a
        measured two-core run that fits.
-     - README cost table from the sign-off log; the pair: not yet run
+     - README cost table from the sign-off log, with the pair's benches
 
 Review of the redesigned amplifier
 ----------------------------------
@@ -438,3 +442,77 @@ Review of the plan's third revision
      - procedural
      - The two-core run is measured and quoted in the README.
      - README cost table
+
+Review of the quadrature pair
+-----------------------------
+
+The built pair was read against the specification and the plan by a
+reviewer with no part in its design, from the pair's netlists, benches and
+one sign-off run of its configuration on the working tree, with two short
+runs of its own at ss, seed 4. The findings and what was done about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The I/Q phase is held under mismatch at the gate drives, but the IF
+       outputs' error is about 1.57 times the gate drives' (IQTRIM sweep at
+       tt). At ss, seed 4, the core's conversion bench gave 1.80 degrees at
+       the gates and 2.29 degrees at the outputs.
+     - blocks the plan's 2 degrees at every seed
+     - Not fixed. The outputs under mismatch would cost about 90 CPU
+       minutes in CI, and the ss drift of the coupler is a redesign.
+       Listed in signoff/pending as iq_phase_outputs_seeds.
+     - rows iq_phase_gates_seeds (gates) and iq_phase_outputs (outputs,
+       no mismatch); open item
+   * - P2
+     - Gear integration at a 4 ps step damps the LO and moves the I/Q
+       phase by about 0.2 degree against trapezoidal steps.
+     - costs margin
+     - The step control of the pair's conversion decks was checked against
+       trapezoidal 4 ps steps and reltol 1e-4 (doc/costs.rst).
+     - doc/costs.rst
+   * - P3
+     - The pair's bias settles in 139 ns at ss, over the single macro's
+       125 ns, which the sequencer's eight bias clocks assume.
+     - costs margin
+     - Rows iq_bias_settle and iq_wake_valid_at_ready added. The first is
+       open in signoff/pending; the IF is still valid 116 ns before READY.
+     - rows iq_bias_settle and iq_wake_valid_at_ready at every corner
+   * - P4
+     - The Q TIA's open injector pins had no defined DC, and one operating
+       point at ss fell back to ngspice's transient solution.
+     - procedural
+     - The Q OTA's injector pins go to VSS, so the sources' current flows
+       to ground as it does through the sinks of the I OTA.
+     - iq_lo at every corner and seed (no transient fallback)
+   * - P5
+     - No stability row for the loops that the pair changed: the I TIA's
+       input loop now holds all four TIA inputs.
+     - procedural
+     - bench iq_loop breaks both TIAs' differential and output
+       common-mode loops and the shared input loop with both rings in HOLD.
+     - rows iq_phase_margin_dm and iq_phase_margin_cm at every corner
+   * - P6
+     - No gate-stress row, though the pair's LO pin takes +3.7 dBm.
+     - procedural
+     - iq_lo prints the peak gate-to-channel voltage from the LO's start.
+     - row iq_gate_stress, ten seeds at every corner
+   * - P7
+     - Gain imbalance is 0.26 dB at ss against 0.3 dB, and 0.277 dB at ss,
+       seed 4; the row runs without mismatch.
+     - costs margin
+     - Not fixed; listed with P1 in signoff/pending.
+     - row iq_gain_imbalance; open item
+   * - P8
+     - The HOLD output in iq_wake is 54.7 mV at ss, near the wake
+       measurement's 50 mV floor, and the pair was not run at the crossings.
+     - costs margin
+     - Not run; listed in signoff/pending as iq_crossings.
+     - open item

@@ -264,3 +264,33 @@ in ngspice on the schematic OTA and not kept) unless another bench is named.
   the product threefold at ss and 1.5 times at ff. At the same gain a larger
   input resistor and a lower Rf did better at every corner, and 200 ohm with
   Rf 2.1 kohm was kept, about 10 dB of conversion gain below the former TIA.
+
+Quadrature pair
+---------------
+
+These were met while the quadrature pair was built, in development runs of
+the named bench through ``signoff sim`` with the quad, trim bank and OTA
+extracted, at tt unless another corner is named.
+
+- The first coupler was sized from an ideal calculation with 50 ohm loads
+  (K 0.47, theta even 20 degrees). With both LO chains as load it left
+  4.5 degrees of I/Q phase error at the middle IQTRIM code (iq_lo). It was
+  resized with the real loads at every corner (doc/quadrature.rst).
+- An LC phase-shift pair moved its I/Q phase by about 10 degrees over the
+  corners, because it follows the baluns' input resistance (bench
+  quadrature_choice). The coupler was kept.
+- An input DC block on the coupler left its input and LOQ with no DC path,
+  and the operating point failed with a singular matrix. The baluns' own
+  5 pF already block the pin, so the block was removed.
+- One bias output into two OTA diodes would have split its 20 uA between
+  them and halved both OTAs. bias_pair copies the first diode's current
+  into a second output.
+- The Q OTA's injector pins were first left open. Their DC sat anywhere
+  from 0.19 to 0.99 V, and one operating point at ss fell back to
+  ngspice's transient solution. The pins now go to VSS.
+- Gear steps of 4 ps damp the LO. In iq_lo they took 2 % off the gate
+  amplitudes, and in the conversion bench they moved the I/Q phase by
+  0.3 degree. The LO-rate pair decks use trapezoidal steps (doc/costs.rst).
+- The pair's macro deck with the single macro's 4 ps ceiling took 11.6 CPU
+  minutes at tt, over its 10-minute cap, because the ceiling also holds the
+  290 ns before the LO starts (doc/costs.rst).

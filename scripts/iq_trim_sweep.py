@@ -5,6 +5,7 @@ import argparse
 import csv
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -56,6 +57,7 @@ def figures_of(text):
 
 def run_code(code):
     out = BUILD / f"runs_{code}"
+    shutil.rmtree(out, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, "iq_trim", "--corner", "tt", "--samples", "0", "-D", f"code={code}", "--out", str(out)]
     subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     folder = out / "spec" / "iq_trim" / "tt"
