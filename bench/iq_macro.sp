@@ -9,10 +9,11 @@ MACDOR quadrature pair: wake from power-down, then RF at LO plus 10 MHz to both 
 .include iq_drive.sp
 
 * STEP CONTROL
-* reltol 1e-3 with trapezoidal steps under a 4 ps ceiling. Gear at 4 ps damps the LO and moved the I/Q
-* phase by 0.3 degree in the core's conversion bench; with no ceiling the truncation error let trapezoidal
-* steps grow to 7 ps, 0.2 degree off (doc/costs.rst)
-.option reltol=1e-3 method=trap
+* Trapezoidal steps at reltol 1e-3 with trtol 0.4 and no ceiling. Gear damps the LO at the 4 ps of the
+* single macro's deck, and a 4 ps ceiling also holds the 290 ns before the LO starts, which put the run
+* over its 10 CPU minutes. At tt the gains agree with gear at reltol 1e-4 within 0.04 dB and the I/Q
+* phase within 0.1 degree (doc/costs.rst)
+.option reltol=1e-3 method=trap trtol=0.4
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -46,7 +47,7 @@ rifq ifqp ifqn 20k
 
 .control
 save v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(ready)
-tran 1n 0.62u 0.4u 4p
+tran 1n 0.62u 0.4u
 rusage time totiter traniter tranpoints tranaccept tranrej
 set wr_singlescale
 set wr_vecnames

@@ -102,8 +102,13 @@ deck with the one setting changed (the copies are not kept).
   under a 4 ps ceiling. Its gains agreed with a run at reltol 1e-4 within
   0.01 dB (15.542 and 15.582 against 15.536 and 15.587 dB), but its I/Q
   phase read -0.40 against -0.05 degree, and at tt it took 11.6 CPU minutes
-  on the loaded 8-core machine, over its 10-minute cap. With no ceiling it
-  took 8.2 minutes and read the same gains within 0.003 dB, but its phase
-  carries the same gear damping as the conversion bench's. The deck now runs
-  trapezoidal steps under 4 ps, as the conversion bench does, and its cost
-  is in the README's table.
+  on the loaded 8-core machine, over its 10-minute cap. Trapezoidal steps
+  under the 4 ps ceiling ran past 10 CPU minutes at ss, because the ceiling
+  also holds the 290 ns before the LO starts. The deck now runs trapezoidal
+  steps at reltol 1e-3 with trtol 0.4 and no ceiling, which keeps the
+  LO-rate steps near 4 ps and lets the wake-up take long steps. At tt it
+  gave 15.570 and 15.616 dB and -0.14 degree, within 0.04 dB and 0.10
+  degree of the reltol 1e-4 run, in 7.1 CPU minutes (7.4 at ss). On the
+  conversion bench the same setting read the outputs' I/Q phase 0.13 degree
+  from gear under 2 ps, so the pair's output phase rows carry about 0.1
+  degree of step error.

@@ -1,5 +1,52 @@
-LO quadrature network
-=====================
+Quadrature pair
+===============
+
+The quadrature pair is the macro's second top level. Two of the single
+macro's rings and TIAs share one RF input, and a lumped quadrature coupler
+drives the I ring's balun at 0 degrees and the Q ring's balun 90 degrees
+later. A second trim bank on the coupler, set from IQTRIM[3:0], trims the
+I/Q phase once. Every block of the single macro is reused as it is, drawn
+where it is drawn, and the pair is judged by its own configuration,
+signoff/macdor_iq.toml, at the specification's three corners.
+
+========================  ====================================================
+Part                      Contents
+========================  ====================================================
+quadrature                LO coupler with its termination and the IQTRIM
+                          bank's coupling cap (spice/quadrature.spice)
+core_iq                   the coupler, the IQTRIM bank, two baluns with their
+                          TRIM banks, two lo_bias, two quads, the I TIA, the
+                          Q TIA (tia_follower), bias_pair and the RF bias
+                          resistors
+macdor_iq                 core_iq and the single macro's sequencer
+bias_pair                 the single macro's bias with a copy of the first
+                          OTA's IBIAS for the second (spice/bias.spice)
+tia_follower              the TIA with its OTA's injector pins at VSS
+                          (spice/tia.spice)
+========================  ====================================================
+
+The pair
+--------
+
+The four TIA inputs are one DC node through the two rings and the RF pins,
+about 50 ohm in common mode. Two input common-mode loops on that node would
+drive their offsets into each other, so only the I TIA's loop holds it. The
+Q TIA is the same amplifier with its OTA's injector pins tied to VSS. The
+injector sources' current then flows to VSS as it does through the I OTA's
+sinks, so the two OTAs draw alike, and no node is left to float. The Q
+inputs follow the I inputs through the rings.
+
+The bias block has one IBIAS output, which sinks 20 uA from an OTA's pMOS
+diode. Two diodes on it would each take half, so bias_pair adds a pMOS copy
+of the I OTA's diode, an nMOS diode and an nMOS output for the Q OTA. Both
+OTAs pull their IBIAS pins to VDDA in power-down, which turns the copy off
+with them. VCM and VGB are shared, so VGB now charges the returns of two
+lo_bias blocks.
+
+The LO pin takes +3.7 dBm from 50 ohm: 3 dB for the split and the
+coupler's largest loss over the corners (0.65 dB at ss), so each balun
+receives the 0 dBm of the single macro. The sequencer, its counts and the
+reset are the single macro's.
 
 The LO network
 --------------
@@ -24,8 +71,9 @@ its phase moves by about 1 degree over the corners where the pair moves by
 because only the Q branch carries the inductor's loss.
 
 The table gives both networks at the middle I/Q trim code 8 and the TRIM
-code of the trim code file, from bench quadrature_choice (topology 1 is the
-coupler, topology 2 the LC pair) at tt, ss and ff without mismatch. The
+code of the trim code file, from ``make quadrature-choice`` (bench/quadrature_choice.sp,
+topology 1 the coupler and 2 the LC pair) at tt, ss and ff without
+mismatch, run on commit 0b8eea9. The
 network and the baluns, lo_bias and bias are schematic, and the quad rings
 and trim banks are extracted. The pin is driven with +3.6 dBm available
 from 50 ohm. S11 is the worst of 5.45, 5.8 and 6.15 GHz, which for the
@@ -86,20 +134,21 @@ the bank sits behind a series cap. It stays at or under 0.5 degree below
 code 12 at tt and below code 10 at ss, but reaches 0.63 degree at tt and
 0.78 degree at ss between codes 14 and 15.
 
-Code 8 gives the least error at tt without mismatch (-0.07 degree, against
-0.26 degree at code 7 and -0.43 degree at code 9). Code 8 is therefore held
-at every corner. The ten-seed spread at that code, from bench quadrature
-with 10 mismatch samples at each corner, is given below.
+The code is chosen by ``make iq-trim-sweep`` from the core's own conversion
+bench (bench/iq_conversion.sp), which runs the pair's core with its enables
+high, the LO at +3.7 dBm and RF at LO plus 10 MHz, and reads the I/Q phase
+error of the gate drives over the last 58 LO periods and of the two IF
+outputs over one IF period. The code of least output error at tt without
+mismatch is held at every corner and seed (doc/iq_trim_sweep.csv, from the
+run on commit 0b8eea9, extracted quad, trim bank and OTA).
 
-======  ===================  ============  ====================  ==============
-Corner  Phase err (deg)      Sigma (deg)   Imbalance (dB)        Gate min (V)
-======  ===================  ============  ====================  ==============
-tt      -0.40 to 0.60        0.38          0.08 to 0.22          0.551
-ss      0.73 to 1.79         0.38          0.49 to 0.62          0.526
-ff      0.49 to 1.51         0.40          -0.45 to -0.30        0.542
-======  ===================  ============  ====================  ==============
+.. image:: iq_trim_sweep.png
 
-Every seed stays within 2 degrees. The drift of the untrimmed error from tt
-is 1.1 degrees at ss and 0.86 degree at ff, both positive, so the ss
-seeds leave the least margin (0.21 degree). The amplitude imbalance at ss
-exceeds 0.5 dB on most seeds.
+Code 8 gives -0.09 degree at the gate drives and 0.07 degree at the
+outputs, against 0.60 and -0.50 degree at codes 7 and 9. The outputs' error
+moves about 1.6 times as far as the gate drives' over the sweep (8.6 against
+5.5 degrees). Each ring conducts for about half an LO period on the shared
+source, so each sees the other's switches, but the cause of the larger
+slope was not analysed. It matters under mismatch, where the row takes the
+gate drives (see Open items). The gain imbalance stays under 0.01 dB over
+all codes.

@@ -126,7 +126,10 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make seeds` | 300 seeds of the isolation bench at tt (doc/trim.rst) |
 | `make seeds-iip2` | 300 seeds of model_iip2 at tt, written to doc/iip2_seeds.csv (doc/model.rst) |
-| `make iip2-check` | two-tone IIP2 of the core's transistors at tt, without mismatch and over ten seeds, written to doc/iip2_check.csv |
+| `make iip2-check` | two-tone IIP2 of the core's transistors at tt, without mismatch and over ten seeds, written to doc/iip2_check.csv, and of both channels of the pair without mismatch |
+| `make typ-iq` | the whole quadrature pair at typical (iq_macro) |
+| `make iq-trim-sweep` | the pair's core at tt without mismatch for all 16 IQTRIM codes; writes bench/iq_trim_code.sp, doc/iq_trim_sweep.csv and .png |
+| `make quadrature-choice` | the pair's LO network against an LC phase-shift pair at every corner, both LO chains as load (doc/quadrature.rst) |
 | `make tia-groups` | the TIA's own second-order product at ss over ten seeds, with every device's mismatch and with one device group's at a time, written to doc/tia_groups.csv |
 
 ## Pins
@@ -152,13 +155,13 @@ The project needs `signoff`, the tested sign-off command of this machine (`signo
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file: balun, trim_bank, quad, lo_bias, ota, bias; levels above: tia, core, seq, macdor |
+| spice/ | one block a file: balun, trim_bank, quad, lo_bias, ota, bias, quadrature; levels above: tia, core, seq, macdor, and the pair's core_iq and macdor_iq |
 | layout/ | Magic Tcl for the quad, trim bank and OTA, the GDS fix for rppd, and the snapshot script |
 | rtl/ | the wake-up sequencer, its self-checking bench against a reference model, and its reset test |
 | flow/ | configuration, SDC, grid and timing script of the sequencer's stock OpenROAD flow |
-| bench/ | ngspice decks, one a bench; benches.toml (blocks and benches shared by the configurations); crossings.toml |
+| bench/ | ngspice decks, one a bench; benches.toml and iq_benches.toml (blocks and benches of the single macro and of the pair); crossings.toml; iq_runs.toml (the pair's runs outside CI) |
 | macdor/ | measurement code that the benches call after ngspice, the ring model, and the finger merge of extracted netlists |
-| scripts/ | install, sequencer flow and routed netlist, trim sweep, IIP2 seeds, datasheet and run logging |
+| scripts/ | install, sequencer flow and routed netlist, trim and IQTRIM sweeps, IIP2 seeds, datasheet and run logging |
 | signoff/ | the configurations, the locked limits (an unchanged copy) and the list of open items |
 | doc/ | datasheet, a design note for each analog block and the model, design review, design failures, trim, crossings, costs and layout pictures |
 | tests/ | tests of the measurement, model, netlist, flow-figure and datasheet code; their inputs are in tests/cases, planted faults in tests/faults |
