@@ -79,7 +79,10 @@ the model benches, the sequencer's stock flow and four planted faults, took
 cut's 255 CPU minutes and the budget's 175. The run of commit 8fdf3e9, with
 the input common-mode loop and the TIA's input resistors, took 37.9 minutes
 and 67.9 CPU minutes. The macro bench is the largest at 5.67 minutes a run,
-where the first cut took about 44 a corner.
+where the first cut took about 44 a corner. With the quadrature pair, the run
+of commit 3b1a336 took 54.9 minutes and 100.4 CPU minutes on two cores. The
+pair's benches took 33.3 CPU minutes, against the plan's 48, and its largest
+run was iq_macro at ss with 6.07 minutes, against its cap of 10.
 
 Step control of the pair's decks
 --------------------------------

@@ -479,8 +479,9 @@ runs of its own at ss, seed 4. The findings and what was done about each:
        trapezoidal 4 ps steps and reltol 1e-4 (doc/costs.rst).
      - doc/costs.rst
    * - P3
-     - The pair's bias settles in 139 ns at ss, over the single macro's
-       125 ns, which the sequencer's eight bias clocks assume.
+     - The pair's bias settles in 136.6 ns at ss (CI run of 3b1a336), over
+       the single macro's 125 ns, which the sequencer's eight bias clocks
+       assume.
      - costs margin
      - Rows iq_bias_settle and iq_wake_valid_at_ready added. The first is
        open in signoff/pending; the IF is still valid 116 ns before READY.

@@ -234,6 +234,14 @@ and its drive (Inputs, above), fell from 53.9 to
 The transient was run at tt only, and the floor is an open item against the
 stretch row.
 
+The same target runs the quadrature pair's core once at tt without mismatch
+(bench/iip2_check_iq.sp, the pair's LO at +3.7 dBm, IQTRIM code 8). On the
+circuits of commit 0b8eea9 it gives 37.1 dBm for the I channel and 35.9 dBm
+for the Q channel, beside the single core's 47.4 dBm. The two rings load one
+source, so each channel's fundamental is half the single core's for the same
+EMF, and the product is 2.7 and 3.1 uV against 1.6 uV (doc/quadrature.rst).
+The model describes one ring only, and the pair has no IIP2 row.
+
 The input resistors
 ~~~~~~~~~~~~~~~~~~~
 

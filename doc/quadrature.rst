@@ -64,7 +64,7 @@ through 63 kohm of rppd.
 We chose the coupler over an LC phase-shift pair. The pair (19 um series
 cap to the I balun, 3.096 nH with 11.28 ohm and a 17 um series cap to the Q
 balun) matches better and loses less, but its I/Q phase follows the baluns'
-input resistance, which moves from about 44 ohm at ff to 57 ohm at ss. The
+input resistance, which moves with the corner. The
 coupler sends equal reflections from the two baluns to its termination, so
 its phase moves by about 1 degree over the corners where the pair moves by
 10 degrees. The pair also puts 1.8 dB more drive on I than on Q at tt,
@@ -113,10 +113,11 @@ The I/Q trim
 
 The trim bank on LOT is the balun's trim_bank. A higher IQTRIM code lowers
 its capacitance, which advances Q and makes the phase error more negative.
-The figures below come from bench quadrature at each corner with IQTRIM
-swept over all 16 codes, without mismatch, with the network and balun
-schematic and the quad rings and trim banks extracted. The error is
-monotonic in the code at every corner.
+The figures below come from development runs of bench quadrature through
+``signoff sim`` at each corner with IQTRIM set to each of the 16 codes in
+turn (not kept), without mismatch, with the network and balun schematic and
+the quad rings and trim banks extracted. The error is monotonic in the code
+at every corner.
 
 ======  ==========  ===========  ==============  ==================  ==============
 Corner  Code 0 err  Code 15 err  Range (deg)     Step, min to max    Step at 8 to 9
@@ -152,3 +153,155 @@ source, so each sees the other's switches, but the cause of the larger
 slope was not analysed. It matters under mismatch, where the row takes the
 gate drives (see Open items). The gain imbalance stays under 0.01 dB over
 all codes.
+
+Sharing the RF input
+--------------------
+
+Both rings sit on one 100 ohm source, and each conducts for about half an
+LO period, so each sees the other's switches. The RF voltage at the pins
+falls, and each channel's gain from the RF pins is 15.57 dB (I) and
+15.62 dB (Q) at tt against the single macro's 17.22 dB, both from their
+macro benches in the CI run of commit 3b1a336 (quad, trim bank and OTA
+extracted). Input-referred noise at 100 kHz, an estimate from .noise with both
+rings held in one phase, is 18.3 nV/rtHz at tt and 20.0 at ff
+for the noisier channel (iq_noise), against the single macro's 15.4
+and 16.7 (noise), so sharing the source costs about
+1.5 dB of noise at tt. A conduction angle under 50 % would
+separate the rings and was not tried, because it moves VGB, which the
+single macro's IIP2 depends on.
+
+The two-tone IIP2 of the pair's core in transistors at tt without mismatch
+(``make iip2-check``, bench/iip2_check_iq.sp) is 37.1 dBm for I and
+35.9 dBm for Q, against 47.4 dBm for the single core in the same
+deck (doc/model.rst). About 6 dB of the drop is the fundamental, which
+falls by half at each channel's output for the same EMF, since the two
+rings load the source. The rest is the IM2 product, 2.7 and 3.1 uV against
+1.6 uV, which is within a few uV of the deck's numerical floor. The pair
+has no IIP2 row, and the figures come from the working tree at commit
+0b8eea9, whose pair circuits are those of the CI run.
+
+Results
+-------
+
+The pair's sign-off (``signoff run signoff/macdor_iq.toml``) in the CI run
+of commit 3b1a336, on a clean clone with two cores, with the quad, trim
+bank and OTA extracted and the coupler, baluns, lo_bias and bias as
+schematics:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 22
+
+   * - Row
+     - Limit
+     - tt
+     - Worst
+   * - iq_gain_i
+     - >= 10 dB
+     - 15.6
+     - 15.0 (ff)
+   * - iq_gain_q
+     - >= 10 dB
+     - 15.6
+     - 15.2 (ff)
+   * - iq_gain_imbalance
+     - <= 0.3 dB
+     - 0.0462
+     - 0.221 (ff)
+   * - iq_phase_outputs
+     - <= 2 deg
+     - 0.144
+     - 1.44 (ff)
+   * - image_rejection
+     - >= 30 dB
+     - 50.6
+     - 35.0 (ff)
+   * - iq_phase_gates
+     - <= 2 deg
+     - 0.0799
+     - 1.08 (ss)
+   * - iq_phase_gates_seeds
+     - <= 2 deg
+     - 0.586 (seed 5)
+     - 1.58 (ss, seed 4)
+   * - iq_isolation
+     - >= 35 dB
+     - 65.4 (seed 8)
+     - 59.6 (ff, seed 8)
+   * - iq_gate_amplitude_typical
+     - >= 0.5 V
+     - 0.562
+     - 0.562 (tt)
+   * - iq_gate_amplitude
+     - >= 0.42 V
+     - 0.562
+     - 0.536 (ss)
+   * - iq_input_level
+     - >= -20 and <= 20 mV
+     - 6.37 (seed 9)
+     - 7.35 (ss, seed 9)
+   * - iq_output_level
+     - >= -20 and <= 20 mV
+     - -9.36 (seed 1)
+     - -13.2 (ff, seed 1)
+   * - iq_phase_margin_dm
+     - >= 55 deg
+     - 74.3
+     - 71.1 (ff)
+   * - iq_phase_margin_cm
+     - >= 50 deg
+     - 63.2
+     - 61.6 (ss)
+   * - iq_gate_stress
+     - <= 1.32 V
+     - 1.22 (seed 1)
+     - 1.27 (ss, seed 7)
+   * - iq_return_loss
+     - >= 10 dB
+     - 14.3
+     - 14.2 (ss)
+   * - iq_network_loss
+     - <= 1 dB
+     - 0.575
+     - 0.651 (ss)
+   * - iq_wake
+     - <= 1.0 us
+     - 0.47
+     - 0.47 (ss)
+   * - iq_wake_valid_at_ready
+     - >= 60 ns
+     - 118.4
+     - 115.6 (ss)
+   * - iq_bias_settle
+     - <= 125 ns
+     - 99.6
+     - 136.6 (ss), unmet
+   * - iq_supply_current
+     - <= 5.2 mA
+     - 4.1
+     - 4.1 (tt)
+   * - iq_noise_stretch (stretch)
+     - <= 5 nV/rtHz
+     - 18.3
+     - 20.0 (ff), unmet (stretch)
+
+The planted fault iq_balun_swap feeds the I balun from LOQ and the Q balun
+from LOI, so the Q gates lead. The gate drives' I/Q phase error reads near
+180 degrees and the row iq_phase_gates fails at every corner.
+
+Open items
+----------
+
+- The I/Q phase is held under mismatch at the gate drives, as planned, but
+  the outputs' error moves about 1.6 times as far (see The I/Q trim). At
+  ss, seed 4 the conversion bench gave 2.29 degrees at the outputs and
+  1.80 at the gates, with 0.277 dB of gain imbalance, in a review run on the
+  working tree with gear steps under 4 ps, which read the phase about
+  0.3 degree off (doc/costs.rst). Outputs under mismatch
+  would cost about 90 CPU minutes a CI run and are not a row.
+- bias_settle of the pair is 136.6 ns at ss against the single
+  macro's 125 ns budget, because VCM now feeds two OTAs. The IF is valid
+  115.6 ns before READY.
+- The pair was not run at the crossings. Its HOLD output in iq_wake is
+  54.7 mV at ss, near the wake measurement's 50 mV floor.
+- The noise stretch row is unmet, as it is for the single macro.

@@ -646,7 +646,7 @@ def pair_section(pair, pictures):
             "The quadrature pair (macdor_iq) is a second top level. Two rings with their TIAs share one RF "
             "input, a lumped quadrature coupler splits the LO between the rings' baluns, and a second trim bank "
             f"on IQTRIM[3:0] trims the I/Q phase. The pair is judged by its own configuration, {pair['relative']}, "
-            "whose rows are part of the specification above. As in the single macro, the quad, the trim banks and "
+            "whose own rows stand in the table above. As in the single macro, the quad, the trim banks and "
             "the OTA are simulated from their extracted layouts, and the coupler, baluns, lo_bias and bias are "
             "schematics.", "",
             "The pair has the pins of the single macro, with IFP and IFN replaced by one output pair for each "

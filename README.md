@@ -16,7 +16,7 @@ The sequencer raises bias_en as soon as PD falls, synchronises PD in two stages,
 
 ## Results
 
-The figures below come from the CI run described under Simulation cost (`signoff run` on each configuration, on a clean clone of commit 8fdf3e9), at tt (tt, 1.2 V, 27 C), ss (ss, 1.08 V, -40 C, wcs passives) and ff (ff, 1.32 V, 85 C, bcs passives), with the worst value and its corner. The quad, the trim bank and the OTA with its CMFB are simulated from their extracted layouts (capacitance only, parallel fingers merged); the balun, lo_bias, bias, the TIA's passives and the kit buffers are schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its table. The sequencer runs in Icarus through d_cosim, except in the supply bench, which holds its routed netlist from the stock OpenROAD flow as kit cells at transistor level. The trim code is 8, chosen by `make trim-sweep` (doc/trim.rst). doc/datasheet.rst (`make datasheet`) has every row with its margin, and the curves.
+The figures below come from the CI run described under Simulation cost (`signoff run` on each configuration, on a clean clone of commit 3b1a336, whose single-macro figures are those of commit 8fdf3e9 to the last digit), at tt (tt, 1.2 V, 27 C), ss (ss, 1.08 V, -40 C, wcs passives) and ff (ff, 1.32 V, 85 C, bcs passives), with the worst value and its corner. The quad, the trim bank and the OTA with its CMFB are simulated from their extracted layouts (capacitance only, parallel fingers merged); the balun, lo_bias, bias, the TIA's passives and the kit buffers are schematics with estimated wire loads. signoff labels such a mixed run "schematic" in its table. The sequencer runs in Icarus through d_cosim, except in the supply bench, which holds its routed netlist from the stock OpenROAD flow as kit cells at transistor level. The trim code is 8, chosen by `make trim-sweep` (doc/trim.rst). doc/datasheet.rst (`make datasheet`) has every row with its margin, and the curves.
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
@@ -77,31 +77,84 @@ Four planted faults are caught, each a patch in tests/faults applied to a copy:
 
 The loop bench also prints the OTA's own figures on the extracted OTA: DC gain 49.9 dB at tt and 47.8 dB at ff (target 50 dB), closed-loop bandwidth 140 MHz at tt and 112 MHz at ss (target 40 MHz at ss), and supply current of the OTA and bias 2.03 mA at tt and 3.21 mA at ff (target 1.9 mA). The misses at ff and the OTA's triode margin at ff and at two crossings (doc/crossings.rst) are open items in signoff/pending.
 
+## Quadrature pair
+
+The pair is a second top level for a radar that must tell approaching from receding motion: two of the macro's rings and TIAs on one RF input, a lumped quadrature coupler that drives the I ring's balun at 0 degrees and the Q ring's 90 degrees later, and a second varactor bank that trims the I/Q phase once. The single macro stays the product that the specification's rows judge, and the pair is signed off by its own configuration, signoff/macdor_iq.toml, with the project's own rows. doc/quadrature.rst has the design and the choice of the network.
+
+```
+                          ┌─► balun (TRIM) ──► quad I ──► tia (input loop) ──► IFIP/IFIN
+ LO (+3.7 dBm) ──► coupler┤ LOI, 0 deg            ▲
+          IQTRIM ──► bank ┤ LOQ, -90 deg     RFP/RFN, shared
+                          └─► balun (TRIM) ──► quad Q ──► tia_follower ──────► IFQP/IFQN
+ PD, CLK ──► macdor_seq ──► bias_pair, both lo_bias, both TIAs ──► READY
+```
+
+| pin | direction | function |
+|---|---|---|
+| LO | in | LO from a 50 ohm source, +3.7 dBm at 5.8 GHz: 3 dB for the split and the coupler's largest loss, so each balun receives 0 dBm |
+| IFIP, IFIN | out | differential IF of the I channel, common mode at VCM |
+| IFQP, IFQN | out | differential IF of the Q channel, which leads the I channel by 90 degrees for RF above the LO |
+| IQTRIM[3:0] | in | I/Q phase trim, static, tied to code 8 |
+| others | | as in the single macro |
+
+| row | limit | tt | worst | bench |
+|---|---|---|---|---|
+| whole pair with its sequencer: conversion gain of the I channel, RF at LO plus 10 MHz, after READY | >= 10 dB | 15.6 dB | 15.0 dB (ff) | iq_macro |
+| whole pair with its sequencer: conversion gain of the Q channel, RF at LO plus 10 MHz, after READY | >= 10 dB | 15.6 dB | 15.2 dB (ff) | iq_macro |
+| gain of the I channel less that of the Q channel, magnitude | <= 0.3 dB | 0.0462 dB | 0.221 dB (ff) | iq_macro |
+| phase of the Q output against the I output less 90 degrees, magnitude, after the fixed IQTRIM code | <= 2 deg | 0.144 deg | 1.44 deg (ff) | iq_macro |
+| image rejection from the two outputs' gain and phase imbalance | >= 30 dB | 50.6 dB | 35.0 dB (ff) | iq_macro |
+| differential gate drive of the I ring against the Q ring's less 90 degrees, magnitude, after the fixed IQTRIM code | <= 2 deg | 0.0799 deg | 1.08 deg (ss) | iq_lo |
+| the gate drives' I/Q phase error under ten fixed mismatch seeds | <= 2 deg | 0.586 (seed 5) deg | 1.58 deg (ss, seed 4) | iq_lo |
+| LO-to-IF isolation of each ring, single-ended as in the single macro, the smaller of the two rings | >= 35 dB | 65.4 (seed 8) dB | 59.6 dB (ff, seed 8) | iq_lo |
+| smallest LO amplitude of the four gate nodes, both quads as load | >= 0.5 V | 0.562 V | 0.562 V (tt) | iq_lo |
+| smallest LO amplitude of the four gate nodes, both quads as load | >= 0.42 V | 0.562 V | 0.536 V (ss) | iq_lo |
+| DC level of the four TIA inputs less VCM, the farthest, LO running | within 20 mV | 6.37 (seed 9) mV | 7.35 mV (ss, seed 9) | iq_lo |
+| output common mode of both TIAs less VCM, the farthest, LO running | within 20 mV | -9.36 (seed 1) mV | -13.2 mV (ff, seed 1) | iq_lo |
+| differential loops of both TIAs, both rings in HOLD on one source, the smaller | >= 55 deg | 74.3 deg | 71.1 deg (ff) | iq_loop |
+| output common-mode loops of both TIAs and the shared input loop, the smallest | >= 50 deg | 63.2 deg | 61.6 deg (ss) | iq_loop |
+| peak gate-to-channel voltage of the four switch gates, VGB plus the gate swing less VCM, from the LO's start | <= 1.32 V | 1.22 (seed 1) V | 1.27 V (ss, seed 7) | iq_lo |
+| return loss at the pair's LO pin, the least over 5.45, 5.8 and 6.15 GHz, both LO chains as load | >= 10 dB | 14.3 dB | 14.2 dB (ss) | quadrature |
+| available power at the LO pin against the power into the two balun inputs | <= 1 dB | 0.575 dB | 0.651 dB (ss) | quadrature |
+| PD falling to READY with both differential IF outputs within 1% of final; LO static, 10 mV DC input | <= 1.0 us | 0.47 us | 0.47 us (ss) | iq_wake |
+| READY time less the later channel's last exit from 1% of final, the smaller of two clock phases | >= 60 ns | 118.4 ns | 115.6 ns (ss) | iq_wake |
+| bias_en rising to VCM, VGB and the VDDA current within 1% of final, the later of two wake-ups | <= 125 ns | 99.6 ns | 136.6 ns (ss), unmet | iq_wake |
+| active supply current of VDDA and VDDD, LO drive excluded | <= 5.2 mA | 4.1 mA | 4.1 mA (tt) | iq_supply |
+| input-referred noise of the noisier channel at 100 kHz, both rings held in one phase on one source; an estimate from .noise (stretch) | <= 5 nV/rtHz | 18.3 nV/rtHz | 20.0 nV/rtHz (ff), unmet (stretch) | iq_noise |
+
+The pair's figures come from the CI run of commit 3b1a336 described under Simulation cost, with the quad, trim bank and OTA extracted and the coupler, baluns, lo_bias and bias as schematics; signoff labels such a run "schematic". Rows with seeds run ten at each corner, and the tt column then gives the worst tt seed. The IQTRIM code is 8, chosen by `make iq-trim-sweep` at tt without mismatch at the least I/Q phase error of the two IF outputs (doc/iq_trim_sweep.csv). Each channel loses about 1.6 dB of gain and the noisier one about 1.5 dB of noise against the single macro, because both rings load one source. The planted fault iq_balun_swap, which feeds each balun from the other's coupler output, is caught by iq_phase_gates at every corner. signoff/pending lists the pair's open items: the bias settling of 136.6 ns at ss against the single macro's 125 ns budget, the outputs' I/Q phase under mismatch (a review run at ss, seed 4 gave 2.29 degrees at the outputs while the gate drives, which the row takes, gave 1.80), the crossings, which were not run for the pair, and the noise stretch row.
+
 ## Simulation cost
 
-CPU minutes of each bench at its slowest corner, and in all, from the run folders of one CI run on two cores (the time from each run's deck to its log, one ngspice thread a run, two runs at a time). doc/costs.rst has the step-control checks behind the macro and supply decks.
+CPU minutes of each bench at its slowest corner, and in all, from the run folders of one CI run on two cores (the time from each run's deck to its log, one ngspice thread a run, two runs at a time). doc/costs.rst has the step-control checks behind the macro, supply and pair decks.
 
 | bench | runs | slowest run, CPU minutes | all runs, CPU minutes | budget a run |
 |---|---|---|---|---|
-| macro | 3 | 5.67 (ff) | 16.1 | 6 |
-| wake | 3 | 0.46 (ss) | 1.22 | 1 |
-| supply | 3 | 2.26 (ss) | 6.18 | 3 |
-| powerdown | 3 | 0.11 (ff) | 0.31 | 1 |
-| loop | 3 | 0.07 (ss) | 0.15 | 1 |
-| startup | 3 | 0.10 (tt) | 0.27 | 1 |
-| noise | 3 | 0.02 (ss) | 0.05 | 1 |
-| lobias (HOLD) | 3 | 0.10 (tt) | 0.29 | 1 |
-| balun | 3 | 0.11 (ss) | 0.27 | 1 |
-| trim_step | 3 | 1.04 (tt) | 2.99 | 1 |
-| isolation | 30 | 0.77 (ff, seed 10) | 17.2 | 1 |
-| model_gain | 3 | 1.60 (tt) | 4.72 | 2 |
-| model_iip2 | 30 | 0.38 (ss, seed 5) | 7.69 | 0.5 |
+| macro | 3 | 5.85 (ss) | 17.0 | 6 |
+| wake | 3 | 0.49 (ff) | 1.23 | 1 |
+| supply | 3 | 2.33 (ss) | 6.13 | 3 |
+| powerdown | 3 | 0.16 (ss) | 0.42 | 1 |
+| loop | 3 | 0.04 (ss) | 0.11 | 1 |
+| startup | 3 | 0.09 (tt) | 0.26 | 1 |
+| noise | 3 | 0.02 (ss) | 0.04 | 1 |
+| lobias (HOLD) | 3 | 0.10 (ss) | 0.29 | 1 |
+| balun | 3 | 0.09 (tt) | 0.24 | 1 |
+| trim_step | 3 | 1.01 (ff) | 2.83 | 1 |
+| isolation | 30 | 0.65 (ff, seed 9) | 15.9 | 1 |
+| model_gain | 3 | 1.53 (tt) | 4.44 | 2 |
+| model_iip2 | 30 | 0.43 (ss, seed 7) | 7.34 | 0.5 |
 | seq_bench | 1 | under 0.01 | under 0.01 | 0.5 |
-| seq_flow (stock flow, timing at two corners, the kit's DRC) | 1 | 1.15 | 1.15 | 3 |
-| drawn blocks: DRC, LVS, extraction and their rows (ota's loop 0.30 at ss) | 3 configurations | | about 1.5 | 3 |
-| planted faults (four) | 4 | | about 9 (4.5 minutes of wall time on two cores) | 15 in all |
+| seq_flow (stock flow, timing at two corners, the kit's DRC) | 1 | 1.05 | 1.05 | 3 |
+| drawn blocks: DRC, LVS, extraction and their rows | 3 configurations | | about 1.5 | 3 |
+| planted faults of the single macro (four) | 4 | | about 8 (3.9 minutes of wall time on two cores) | 15 in all |
+| iq_macro (the pair) | 3 | 6.07 (ss) | 17.8 | 10 |
+| iq_lo | 33 | 0.39 (ff, seed 8) | 10.3 | 0.5 |
+| iq_wake | 3 | 0.82 (ss) | 2.28 | 1 |
+| iq_supply | 1 | 2.13 (tt) | 2.13 | |
+| iq_loop, iq_noise, quadrature | 3 each | 0.15 (quadrature, tt) | 0.74 | |
+| planted fault of the pair (iq_balun_swap) | 1 | | about 1.4 (42 s of wall time on two cores) | |
 
-The whole of CI (install, build with the sequencer's flow, layout and extraction, tests and the four sign-off runs), run by `bash .ci/run` on a clean clone of commit 8fdf3e9 with an empty HOME and pinned to two of this machine's 8 cores with taskset, took 37.9 minutes of wall time and 67.9 CPU minutes, inside CI's 120 minutes but past the 30-minute aim and the 27.0 minutes of the first drawn core. The macro bench's slowest run now takes 5.67 CPU minutes against 4.0 then. The input common-mode loop and the input resistors came in between, and which of them costs more was not measured. The trim_step bench's run at tt (1.04 CPU minutes) is just over its 1-minute share.
+The pair's benches take 33.3 CPU minutes and its fault about 1.4, against the plan's 48. The whole of CI (install, build with the sequencer's flow, layout and extraction, tests and the five sign-off runs), run by `bash .ci/run` on a clean clone of commit 3b1a336 with an empty HOME and pinned to two of this machine's 8 cores with taskset, took 54.9 minutes of wall time and 100.4 CPU minutes, inside CI's 120 minutes. The run of commit 8fdf3e9, before the pair, took 37.9 minutes and 67.9 CPU minutes. trim_step's slowest run (1.01 CPU minutes at ff) is just over its 1-minute share, as it was before.
 
 ## Set-up and use
 
