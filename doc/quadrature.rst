@@ -300,8 +300,10 @@ Open items
   0.3 degree off (doc/costs.rst). Outputs under mismatch
   would cost about 90 CPU minutes a CI run and are not a row.
 - bias_settle of the pair is 136.6 ns at ss against the single
-  macro's 125 ns budget, because VCM now feeds two OTAs. The IF is valid
-  115.6 ns before READY.
+  macro's 125 ns budget. VCM, which now feeds two OTAs, was the last of
+  the three signals to settle at ss (128 ns) in the review run of the
+  working tree, so the extra load is the likely cause, but no fix was
+  tried. The IF is valid 115.6 ns before READY.
 - The pair was not run at the crossings. Its HOLD output in iq_wake is
   54.7 mV at ss, near the wake measurement's 50 mV floor.
 - The noise stretch row is unmet, as it is for the single macro.
