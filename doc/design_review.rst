@@ -484,7 +484,9 @@ runs of its own at ss, seed 4. The findings and what was done about each:
        assume.
      - costs margin
      - Rows iq_bias_settle and iq_wake_valid_at_ready added. The first is
-       open in signoff/pending; the IF is still valid 116 ns before READY.
+       open in signoff/pending after three attempts on bias_pair, the best
+       127.5 ns (doc/quadrature.rst); the IF is still valid 116 ns before
+       READY.
      - rows iq_bias_settle and iq_wake_valid_at_ready at every corner
    * - P4
      - The Q TIA's open injector pins had no defined DC, and one operating

@@ -299,11 +299,23 @@ Open items
   working tree with gear steps under 4 ps, which read the phase about
   0.3 degree off (doc/costs.rst). Outputs under mismatch
   would cost about 90 CPU minutes a CI run and are not a row.
-- bias_settle of the pair is 136.6 ns at ss against the single
-  macro's 125 ns budget. VCM, which now feeds two OTAs, was the last of
-  the three signals to settle at ss (128 ns) in the review run of the
-  working tree, so the extra load is the likely cause, but no fix was
-  tried. The IF is valid 115.6 ns before READY.
+- bias_settle of the pair is 136.6 ns at ss against the single macro's
+  125 ns budget, and the IF is still valid 115.6 ns before READY. In the
+  CI run's record at ss, VCM settles in 128 ns and the VDDA current in
+  137 ns, against 74 and 97 ns in the single macro, since VCM now feeds two
+  OTAs. Three attempts, each an edited copy of bias_pair in iq_wake at ss
+  through ``signoff sim`` (not kept):
+
+  ========================================================  =========  ===========  ============
+  Attempt                                                   VCM (ns)   VDDA (ns)    bias_settle
+  ========================================================  =========  ===========  ============
+  a second VCM divider from a replica of vz, in parallel     117        132          131.8 ns
+  the copy mirror's nMOS at a quarter of the gate area      128        137          136.9 ns
+  the second divider at a quarter of the resistance         114        128          127.5 ns
+  ========================================================  =========  ===========  ============
+
+  The last moved VCM by -3.7 mV and still missed 125 ns by 2.5 ns, because
+  the reference's own start-up now sets VCM, and none was adopted.
 - The pair was not run at the crossings. Its HOLD output in iq_wake is
   54.7 mV at ss, near the wake measurement's 50 mV floor.
 - The noise stretch row is unmet, as it is for the single macro.
