@@ -466,8 +466,10 @@ runs of its own at ss, seed 4. The findings and what was done about each:
        tt). At ss, seed 4, the core's conversion bench gave 1.80 degrees at
        the gates and 2.29 degrees at the outputs.
      - blocks the plan's 2 degrees at every seed
-     - Not fixed. The outputs under mismatch would cost about 90 CPU
-       minutes in CI, and the ss drift of the coupler is a redesign.
+     - Not fixed. With trapezoidal steps the same bench over ten seeds at
+       ss gave 1.93 degrees for seed 4 and 2.01 for seed 2 (commit
+       6e40d5f, outside CI). The outputs under mismatch would cost about
+       90 CPU minutes in CI, and the ss drift of the coupler is a redesign.
        Listed in signoff/pending as iq_phase_outputs_seeds.
      - rows iq_phase_gates_seeds (gates) and iq_phase_outputs (outputs,
        no mismatch); open item

@@ -293,12 +293,15 @@ Open items
 ----------
 
 - The I/Q phase is held under mismatch at the gate drives, as planned, but
-  the outputs' error moves about 1.6 times as far (see The I/Q trim). At
-  ss, seed 4 the conversion bench gave 2.29 degrees at the outputs and
-  1.80 at the gates, with 0.277 dB of gain imbalance, in a review run on the
-  working tree with gear steps under 4 ps, which read the phase about
-  0.3 degree off (doc/costs.rst). Outputs under mismatch
-  would cost about 90 CPU minutes a CI run and are not a row.
+  the outputs' error moves about 1.6 times as far (see The I/Q trim). The
+  core's conversion bench at ss over ten seeds (``signoff sim
+  bench/iq_runs.toml iq_trim --corner ss --samples 10 -D code=8`` after
+  ``make iq-trim-sweep``, commit 6e40d5f) gave 0.71 to 2.01 degrees at the
+  outputs, against 0.54 to 1.57 at the gates. Seed 2 misses 2 degrees by
+  0.01 degree, with 0.296 dB of gain imbalance, and image rejection stays
+  at least 32.2 dB. tt and ff were not run this way. Outputs under mismatch
+  at every corner would cost about 90 CPU minutes a CI run and are not a
+  row.
 - bias_settle of the pair is 136.6 ns at ss against the single macro's
   125 ns budget, and the IF is still valid 115.6 ns before READY. In the
   CI run's record at ss, VCM settles in 128 ns and the VDDA current in

@@ -122,7 +122,7 @@ The pair is a second top level for a radar that must tell approaching from reced
 | active supply current of VDDA and VDDD, LO drive excluded | <= 5.2 mA | 4.1 mA | 4.1 mA (tt) | iq_supply |
 | input-referred noise of the noisier channel at 100 kHz, both rings held in one phase on one source; an estimate from .noise (stretch) | <= 5 nV/rtHz | 18.3 nV/rtHz | 20.0 nV/rtHz (ff), unmet (stretch) | iq_noise |
 
-The pair's figures come from the CI run of commit 3b1a336 described under Simulation cost, with the quad, trim bank and OTA extracted and the coupler, baluns, lo_bias and bias as schematics; signoff labels such a run "schematic". Rows with seeds run ten at each corner, and the tt column then gives the worst tt seed. The IQTRIM code is 8, chosen by `make iq-trim-sweep` at tt without mismatch at the least I/Q phase error of the two IF outputs (doc/iq_trim_sweep.csv). Each channel loses about 1.6 dB of gain and the noisier one about 1.5 dB of noise against the single macro, because both rings share one source and each sees the other's switches. The planted fault iq_balun_swap, which feeds each balun from the other's coupler output, is caught by iq_phase_gates at every corner. signoff/pending lists the pair's open items: the bias settling of 136.6 ns at ss against the single macro's 125 ns budget, the outputs' I/Q phase under mismatch (a review run at ss, seed 4 gave 2.29 degrees at the outputs while the gate drives, which the row takes, gave 1.80), the crossings, which were not run for the pair, and the noise stretch row.
+The pair's figures come from the CI run of commit 3b1a336 described under Simulation cost, with the quad, trim bank and OTA extracted and the coupler, baluns, lo_bias and bias as schematics; signoff labels such a run "schematic". Rows with seeds run ten at each corner, and the tt column then gives the worst tt seed. The IQTRIM code is 8, chosen by `make iq-trim-sweep` at tt without mismatch at the least I/Q phase error of the two IF outputs (doc/iq_trim_sweep.csv). Each channel loses about 1.6 dB of gain and the noisier one about 1.5 dB of noise against the single macro, because both rings share one source and each sees the other's switches. The planted fault iq_balun_swap, which feeds each balun from the other's coupler output, is caught by iq_phase_gates at every corner. signoff/pending lists the pair's open items: the bias settling of 136.6 ns at ss against the single macro's 125 ns budget, the outputs' I/Q phase under mismatch (ten seeds of the core's conversion bench at ss, outside CI, gave up to 2.01 degrees at the outputs while the gate drives, which the row takes, gave up to 1.57), the crossings, which were not run for the pair, and the noise stretch row.
 
 ## Simulation cost
 
