@@ -88,7 +88,8 @@ PINS = [
     ("RFP, RFN", "in", "RF input from a 100 ohm differential source, held at VCM by about 500 kohm each"),
     ("LO", "in", "LO from a 50 ohm source, 0 dBm at 5.8 GHz"),
     ("IFP, IFN", "out", "differential IF, common mode at VCM. The figures hold with 0.5 pF from each pin to VSS "
-                        "and 20 kohm between them. A larger load capacitance lowers the margins of both loops."),
+                        "and 20 kohm between them. A larger load capacitance lowers the margins of the differential "
+                        "and output common-mode loops."),
     ("TRIM[3:0]", "in", "balun phase trim, static, tied to code 8"),
     ("HOLD", "in", "test mode that holds the quad in one phase; change it only while PD is high"),
     ("PD", "in", "power-down, high is off; keep it high while VDDD ramps"),
